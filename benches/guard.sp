@@ -1,4 +1,4 @@
-skaref guard: loop gain of the guard buffer in hold, loaded by rel, X and the replica
+skaref guard: offset across vbat and loop gain of the guard buffer in hold
 * The loop is opened at the guard output. The OTA output is a current source and the load is
 * mostly capacitive, so voltage and current injection are both run and combined (Middlebrook's
 * general formula).
@@ -7,6 +7,8 @@ skaref guard: loop gain of the guard buffer in hold, loaded by rel, X and the re
 Vbat vbat 0 {vdd}
 * the hold stage's deep n-well supply, kept apart so that its leakage can be read
 Vhold vbat vbat_hold 0
+* the guard's own supply, to read its current
+Vguard vbat vbat_guard 0
 Vss vss 0 0
 
 * HOLD PHASE
@@ -33,7 +35,7 @@ XHOLD x vref vg smp_h smp_l byp_h byp_l nbias vbat_hold vss skaref_hold
 XSW vcore x vg conn_h conn_l byp_h vbat vss skaref_switch
 XB vbat vss en_h on_h vcore nbias pbias start kick skaref_bias
 Rkick vbat kick 1meg
-XG vbat vss nbias vref vg eo skaref_guard
+XG vbat_guard vss nbias vref vg eo skaref_guard
 
 * LOOP BREAK
 Vsense j eo 0
@@ -43,22 +45,28 @@ Iinj 0 j dc 0 ac 0
 * The self-biased bias has a zero-current solution, so the operating point is steered to the
 * running one.
 .nodeset v(xb.nm)=0.7 v(nbias)=0.7 v(pbias)={vdd-0.9} v(xb.gr)={vdd-1.75} v(xb.sb)={vdd-0.03}
-+ v(xb.stb)={vdd} v(vg)=1.17 v(eo)=1.17 v(x)=1.17 v(xhold.prg)=1.17 v(xhold.pr1)=1.17
-+ v(xhold.pr2)=1.17 v(xhold.pr3)=1.17 v(xhold.vpr)=0.3 v(xhold.prd)=0.3
++ v(xb.stb)={vdd} v(vg)=1.17 v(eo)=1.17 v(x)=1.17 v(xhold.prg)=1.17 v(xhold.vpr)=0.3
++ v(xhold.prd)=0.3
+
+* The offset is a few pA over the pair's gm. The default gmin of 1e-12 S moved it by 0.03 mV, and
+* 1e-19 and 1e-22 agree.
+.option gmin=1e-19
 
 .control
 set num_threads=1
+
+* AT THE CORNER SUPPLY
 op
-let ib_na = 1e9*i(vsense)
 let vg_dc = v(vg)
-let offset_mv = 1000*(v(vg) - v(vref))
-let tail_na = -1e9*i(vbat)
 let nb = v(nbias)
+let guard_na = 1e9*i(vguard)
+let replica_na = -1e9*i(vsense)
 echo "vg_v = $&vg_dc"
 echo "nbias_v = $&nb"
-echo "offset_mv = $&offset_mv"
-print v(eo) v(xg.gd) v(xg.tail) v(xhold.vpr) v(x) v(xhold.prg) v(vref) i(vinj) i(vsense)
+echo "guard_na = $&guard_na"
+echo "replica_na = $&replica_na"
 
+* LOOP GAIN
 ac dec 40 1 10meg
 let tv = -v(j)/v(vg)
 alter @vinj[acmag] = 0
@@ -70,6 +78,7 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 let dc_gain_db = tdb[0]
 echo "dc_gain_db = $&dc_gain_db"
+let ugf_hz = -1
 meas ac ugf_hz when tdb=0 fall=1
 if ugf_hz > 0
   meas ac ph_at find tph at=ugf_hz
@@ -80,5 +89,33 @@ if ugf_hz > 0
 else
   echo "no crossover found"
 end
+
+* OFFSET ACROSS VBAT
+alterparam vdd = 2.2
+reset
+op
+let offset_low_mv = 1000*(v(vg) - v(vref))
+alterparam vdd = 2.8
+reset
+op
+let offset_mid_mv = 1000*(v(vg) - v(vref))
+alterparam vdd = 3.2
+reset
+op
+let offset_high_mv = 1000*(v(vg) - v(vref))
+let offset_2v2_mv = op2.offset_low_mv
+let offset_2v8_mv = op3.offset_mid_mv
+let offset_3v2_mv = offset_high_mv
+let offsets = vector(3)
+let offsets[0] = offset_2v2_mv
+let offsets[1] = offset_2v8_mv
+let offsets[2] = offset_3v2_mv
+let offset_mv = vecmax(abs(offsets))
+let offset_change_mv = vecmax(offsets) - vecmin(offsets)
+echo "offset_2v2_mv = $&offset_2v2_mv"
+echo "offset_2v8_mv = $&offset_2v8_mv"
+echo "offset_3v2_mv = $&offset_3v2_mv"
+echo "offset_mv = $&offset_mv"
+echo "offset_change_mv = $&offset_change_mv"
 .endc
 .end

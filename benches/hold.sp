@@ -3,17 +3,20 @@ skaref hold: skaref_sh from a source with the tap's impedance, one regular windo
 * window moves it towards the source. A second run starts 10 mV above instead. The difference of
 * the two moves gives the share of the distance that one window moves vref (track_pct), free of
 * the kick and pedestal.
-Vbat vbat 0 {vdd}
-Vdd18 vdd18 0 {vdd18}
+* Both rails ramp from zero with en low, and the run starts from every node at zero (uic).
+Vbat vbat 0 PWL(0 0 2u {vdd})
+Vdd18 vdd18 0 PWL(0 0 2u {vdd18})
 Vss vss 0 0
 
 .param offset = -10m
 .param vsource = 1.170
 
 * CORE STAND-IN
-* the tap's Thevenin impedance is the string below the tap, about 1.2 MOhm, with 3 pF on vcore
-Vsrc src 0 PWL(0 0 150u 0 170u {vsource + offset} 400u {vsource + offset} 401u 0
-+ 600u 0 620u {vsource} 700u {vsource} 701u 0)
+* The tap's Thevenin impedance is the string below the tap, about 1.2 MOhm, with 3 pF on vcore.
+* The source collapses 10 us after each on-phase, once S1 has opened at every corner, as the core
+* does behind its turn-off delay.
+Vsrc src 0 PWL(0 0 150u 0 170u {vsource + offset} 410u {vsource + offset} 411u 0
++ 600u 0 620u {vsource} 710u {vsource} 711u 0)
 XRTAP src vcore vss sky130_fd_pr__res_high_po w=1 l=3690
 XCCORE vcore vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
@@ -52,12 +55,12 @@ XMLOAD vss vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 as=5.8 ad=5.8 ps=
 
 .include cells/skaref_sh.spice
 
-* A droop of a few uV over 10 ms needs tight tolerances, and a gmin that resolves 1 fA.
-.option reltol=1e-6 vntol=1e-10 abstol=1e-16 gmin=1e-15
+* A droop of a few uV over 10 ms needs tight tolerances, and a gmin far below 1 fA/V.
+.option reltol=1e-6 vntol=1e-10 abstol=1e-16 gmin=1e-19
 .control
 set num_threads=1
 save v(vref) v(xsh.x) v(src)
-tran 0.1u 10.68m
+tran 0.1u 10.68m 0 1u uic
 meas tran source find v(src) at=690u
 meas tran before_low find v(vref) at=679u
 meas tran after_low find v(vref) at=800u
@@ -65,10 +68,12 @@ meas tran x_before find v(xsh.x) at=679.9u
 meas tran x_max max v(xsh.x) from=680u to=683u
 meas tran x_min min v(xsh.x) from=680u to=683u
 meas tran held_end find v(vref) at=10.68m
+meas tran vref_min min v(vref) from=679u to=800u
+meas tran vref_max max v(vref) from=679u to=800u
 
 alterparam offset = 10m
 reset
-tran 0.1u 800u
+tran 0.1u 800u 0 1u uic
 meas tran before_high find v(vref) at=679u
 meas tran after_high find v(vref) at=800u
 
@@ -79,8 +84,8 @@ if tran1.time[length(tran1.time) - 1] > 10.679m & tran2.time[length(tran2.time) 
   let share = (moved_low - moved_high)/(before_high - tran1.before_low)
   let track = 100*share
   echo "track_pct = $&track"
-  let droop = 1e6*abs(tran1.held_end - tran1.after_low)
-  echo "droop_uv = $&droop"
+  let droop = 1000*abs(tran1.held_end - tran1.after_low)
+  echo "droop_mv = $&droop"
   let kick_up = abs(tran1.x_max - tran1.x_before)
   let kick_down = abs(tran1.x_min - tran1.x_before)
   let kick = 1000*kick_up
@@ -88,10 +93,14 @@ if tran1.time[length(tran1.time) - 1] > 10.679m & tran2.time[length(tran2.time) 
     let kick = 1000*kick_down
   end
   echo "kick_mv = $&kick"
-  * regular fixed point against the source, from the whole cycle's move and the share
-  let cycle_move = tran1.held_end - tran1.before_low
-  let fixed_point = 1000*abs(tran1.before_low + cycle_move/share - tran1.source)
-  echo "fixed_point_mv = $&fixed_point"
+  * vref's excursion at the window's edges, beyond the band between its values before and after
+  let below = tran1.before_low - tran1.vref_min
+  let above = tran1.vref_max - tran1.after_low
+  let edge = 1000*below
+  if above > below
+    let edge = 1000*above
+  end
+  echo "edge_mv = $&edge"
 end
 .endc
 .end

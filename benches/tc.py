@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from skaref import measure, spice, trim  # noqa: E402
+from skaref import inservice, measure, spice, trim  # noqa: E402
 
 TEMPS = range(0, 71, 10)
 
@@ -11,11 +11,19 @@ TEMPS = range(0, 71, 10)
 def measurement(settings):
     # The sweep runs at the corner's vbat, so that slow and fast see their own supply as well
     # as their process. The trim reading stays at 27 C and 2.8 V, as in production.
-    with spice.open_macro(settings, "tc") as session:
-        untrimmed = spice.run_short(session, trim.MID_CODE, trim.READING_VBAT, trim.READING_TEMP)
-        code = trim.trim_code(untrimmed)
-        vrefs = [spice.run_short(session, code, settings["vdd"], temp) for temp in TEMPS]
-    return {"tc_ppm": measure.tc_box_ppm(list(TEMPS), vrefs, trim.TARGET_V)}
+    macro = spice.Macro(settings, "tc")
+    first = macro.run("reading", ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
+                      temp=trim.READING_TEMP, stop_s=inservice.FIRST_READ_S)
+    code = trim.trim_code(spice.held_at(first, inservice.FIRST_READ_S))
+    jobs = [job for temp in TEMPS
+            for job in inservice.service_jobs(code, temp=temp, name=f"service_{temp}")]
+    columns = macro.run_all(jobs)
+    level = settings["vdd18"] / 2
+    vrefs = [inservice.service_figures(code, up, down, level)["vref"]
+             for up, down in zip(columns[0::2], columns[1::2])]
+    found = {"code": code, "tc_ppm": measure.tc_box_ppm(list(TEMPS), vrefs, trim.TARGET_V)}
+    found.update({f"vref_{temp}c_v": vref for temp, vref in zip(TEMPS, vrefs)})
+    return found
 
 
 spice.run_bench(measurement)

@@ -4,7 +4,7 @@
 
 * LEVEL SHIFTERS
 XLSEN en en_h en_l nbias vdd18 vbat vss skaref_ls_en
-XLSON on on_h on_l en_h vdd18 vbat vss skaref_ls
+XLSON on on_hs on_ls en_h vdd18 vbat vss skaref_ls
 XLSCN conn conn_hs conn_ls en_h vdd18 vbat vss skaref_ls
 XLSSM smp smp_h smp_l en_h vdd18 vbat vss skaref_ls
 XLSBY byp byp_h byp_l en_h vdd18 vbat vss skaref_ls
@@ -14,16 +14,30 @@ XLST2 trim2 t2_h t2_l en_h vdd18 vbat vss skaref_ls
 XLST1 trim1 t1_h t1_l en_h vdd18 vbat vss skaref_ls
 XLST0 trim0 t0_h t0_l en_h vdd18 vbat vss skaref_ls
 
-* CONN DELAY
-* conn and smp fall on one clock edge; two slow inverters make S1 open after PR
-XMD1P conn_hd1 conn_hs vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMD1N conn_hd1 conn_hs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMD2P conn_h conn_hd1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMD2N conn_h conn_hd1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMD3P conn_ld1 conn_ls vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMD3N conn_ld1 conn_ls vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMD4P conn_l conn_ld1 vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMD4N conn_l conn_ld1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* WINDOW-END ORDER
+* on, conn and smp fall on one clock edge. PR's gate returns at once, S1 opens and rel closes
+* about 1 us later (conn), and the core turns off about 1 us after that (on). Each delay is a weak
+* pull-up stack charging a MIM capacitor, so both scale alike over the corners and keep their
+* order; the rising edges pass at once through the strong pull-downs.
+XMC1P1 conn_dm conn_hs vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMC1P2 conn_dly conn_hs conn_dm vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMC1N conn_dly conn_hs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCCD conn_dly vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XMC2P conn_h conn_dly vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMC2N conn_h conn_dly vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMC3P conn_l conn_h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMC3N conn_l conn_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the core's stack is twice as long as the switch's
+XMO1P1 on_dm1 on_hs vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMO1P2 on_dm2 on_hs on_dm1 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMO1P3 on_dm3 on_hs on_dm2 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMO1P4 on_dly on_hs on_dm3 vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMO1N on_dly on_hs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCOD on_dly vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XMO2P on_h on_dly vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMO2N on_h on_dly vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMO3P on_l on_h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMO3N on_l on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * SWITCH, HOLD, GUARD
 XSW vcore x vg conn_h conn_l byp_h vbat vss skaref_switch

@@ -6,7 +6,9 @@
 XMS1P x conn_l vcore x sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * NMOS half for the first cycle; its isolated p-well sits on vcore, so in hold, with vcore
 * collapsed and X at 1.17 V, both of its junctions to X are reverse biased
-XMS1N x byp_h vcore vcore sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* l = 1: in hold it sits at VGS = 0 with 1.17 V from X to the collapsed vcore, and at l = 0.5 it
+* leaked 56 pA there at ff, 70 C, which the guard sourced through rel with a 1 mV offset
+XMS1N x byp_h vcore vcore sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * its deep n-well sits on vbat; the p-well junction is not modelled, as in skaref_hold
 
 * DUMMY

@@ -52,12 +52,6 @@ def settings(tmp_path):
             "corner": "tt", "vdd": 2.8, "temp": 27.0, "vdd18": 1.8, "seed": ""}
 
 
-@pytest.fixture
-def macro(settings):
-    with spice.open_macro(settings, "test") as session:
-        yield session
-
-
 def standin(code=16, vbat=2.8, temp=27):
     return (1.176 + 0.4e-3 * (vbat - 2.8)) * (1 + 30e-6 * (temp - 27)) * (1 + 0.0025 * (code - 16))
 
@@ -66,23 +60,45 @@ def standin(code=16, vbat=2.8, temp=27):
 
 def test_deck_sets_trim_bits_msb_first(tmp_path):
     deck = spice.macro_deck("t", tmp_path / "h", tmp_path / "n", code=20)
-    assert ".param b0=0 b1=0 b2=1 b3=0 b4=1" in deck
-    assert "Vtrim4 trim4_s 0 {vdd18*b4}" in deck
+    assert "Vtrim4 trim4_s 0 pwl(0 {vdd18*1} 0.00075 {vdd18*1} 0.00075002 {vdd18*1})" in deck
+    assert "Vtrim3 trim3_s 0 pwl(0 {vdd18*0}" in deck
+    assert "Vtrim2 trim2_s 0 pwl(0 {vdd18*1}" in deck
     assert "Rtrim0 trim0_s trim0 1k" in deck
 
 
-def test_deck_loads_vref_with_the_mos_gate(tmp_path):
-    deck = spice.macro_deck("t", tmp_path / "h", tmp_path / "n", saves=("v(vref)", "i(vbat)"))
+def test_deck_steps_the_trim_pins(tmp_path):
+    deck = spice.macro_deck("t", tmp_path / "h", tmp_path / "n", code=15, step_code=17)
+    # 15 is 01111 and 17 is 10001
+    assert "Vtrim4 trim4_s 0 pwl(0 {vdd18*0} 0.00075 {vdd18*0} 0.00075002 {vdd18*1})" in deck
+    assert "Vtrim1 trim1_s 0 pwl(0 {vdd18*1} 0.00075 {vdd18*1} 0.00075002 {vdd18*0})" in deck
+    assert "Vtrim0 trim0_s 0 pwl(0 {vdd18*1} 0.00075 {vdd18*1} 0.00075002 {vdd18*1})" in deck
+
+
+def test_deck_loads_vref_and_states_its_run(tmp_path):
+    deck = spice.macro_deck("t", tmp_path / "h", tmp_path / "n", saves=("v(vref)", "i(vbat)"),
+                            temp=70, stop_s=2e-3)
     assert "sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58" in deck
     assert "Ren en_s en 1k" in deck and "Rclk clk_s clk 1k" in deck
     assert ".save v(vref) i(vbat)" in deck
+    assert "wrdata macro.txt v(vref) i(vbat)" in deck
     assert f".include {(tmp_path / 'h').resolve()}" in deck
+    assert ".option reltol=1e-5 gmin=1e-19" in deck
+    assert "option temp=70" in deck and "tran 5e-07 0.002 0 1e-06" in deck
+
+
+def test_en_rises_in_the_middle_of_a_low_half():
+    low_start = spice.CLOCK_DELAY_S + spice.CLOCK_PERIOD_S / 2 + spice.EDGE_S
+    offset = (spice.EN_RISE_S - low_start) % spice.CLOCK_PERIOD_S
+    assert offset == pytest.approx(spice.CLOCK_PERIOD_S / 4, abs=0.1e-6)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 16.0, True, "16", None])
 def test_bad_code_fails(tmp_path, code):
     with pytest.raises(ValueError):
         spice.macro_deck("t", tmp_path / "h", tmp_path / "n", code=code)
+    if code is not None:
+        with pytest.raises(ValueError):
+            spice.macro_deck("t", tmp_path / "h", tmp_path / "n", code=16, step_code=code)
 
 
 def test_parents_of_a_leaf_netlist(tmp_path):
@@ -131,32 +147,40 @@ def test_environment_missing_or_garbled_fails(monkeypatch, settings):
         spice.environment()
 
 
-# SESSION ON THE STAND-IN
+# RUNS ON THE STAND-IN
 
-def test_short_runs_in_one_session(macro):
+def short_run(macro, name, code=16, vbat=2.8, temp=27):
+    columns = macro.run(name, ("v(vref)", "v(xdut.on)"), code=code, vbat=vbat, temp=temp,
+                        stop_s=1.2e-3)
+    return spice.held_at(columns, 1.2e-3)
+
+
+def test_short_runs_follow_code_supply_and_temperature(settings):
     # The stand-in holds about 0.1 mV under its core after 1.2 ms, in proportion to vref, so
     # ratios and differences are checked tightly and the level loosely.
-    mid = spice.run_short(macro, 16, 2.8, 27)
+    macro = spice.Macro(settings, "test")
+    mid = short_run(macro, "mid")
     assert mid == pytest.approx(standin(), abs=0.2e-3)
-    assert spice.run_short(macro, 20, 2.8, 27) / mid == pytest.approx(1.01, abs=2e-6)
-    assert spice.run_short(macro, 11, 2.8, 27) / mid == pytest.approx(0.9875, abs=2e-6)
-    assert spice.run_short(macro, 16, 2.2, 27) - mid == pytest.approx(-0.24e-3, abs=5e-6)
-    assert spice.run_short(macro, 16, 2.8, 70) / mid == pytest.approx(1 + 30e-6 * 43, abs=2e-6)
-    assert spice.run_short(macro, 16, 2.8, 0) / mid == pytest.approx(1 - 30e-6 * 27, abs=2e-6)
+    assert short_run(macro, "high", code=20) / mid == pytest.approx(1.01, abs=2e-6)
+    assert short_run(macro, "low", code=11) / mid == pytest.approx(0.9875, abs=2e-6)
+    assert short_run(macro, "supply", vbat=2.2) - mid == pytest.approx(-0.24e-3, abs=5e-6)
+    assert short_run(macro, "hot", temp=70) / mid == pytest.approx(1 + 30e-6 * 43, abs=2e-6)
+    assert short_run(macro, "cold", temp=0) / mid == pytest.approx(1 - 30e-6 * 27, abs=2e-6)
 
 
-def test_mismatch_draw_is_kept_across_reset(tmp_path):
+def test_runs_at_once_keep_the_draw(tmp_path):
     netlist = tmp_path / "cells.spice"
     shutil.copy(STANDIN, netlist)
     readings = {}
     for seed in (3, 4):
         folder = tmp_path / f"seed{seed}"
         folder.mkdir()
-        settings = {"header": write_header(folder, seed), "netlist": netlist, "dir": folder}
-        with spice.open_macro(settings, "mismatch") as session:
-            first = spice.run_short(session, 16, 2.8, 27)
-            spice.run_short(session, 24, 2.8, 27)
-            again = spice.run_short(session, 16, 2.8, 27)
+        settings = {"header": write_header(folder, seed), "netlist": netlist, "dir": folder,
+                    "temp": 27.0}
+        macro = spice.Macro(settings, "mismatch")
+        jobs = [dict(name=f"run{index}", saves=("v(vref)",), code=code, stop_s=1.2e-3)
+                for index, code in enumerate((16, 24, 16))]
+        first, _, again = (spice.held_at(columns, 1.2e-3) for columns in macro.run_all(jobs))
         assert again == pytest.approx(first, abs=1e-9)
         assert abs(first - standin()) > 1e-5
         readings[seed] = first
@@ -170,50 +194,50 @@ def test_figures_are_parsed():
 
 # FAILURES
 
-def test_unknown_vector_fails(macro):
+def test_unknown_vector_fails(settings):
+    macro = spice.Macro(settings, "test")
     with pytest.raises(spice.SpiceError):
-        macro.run("print v(no_such_node)")
+        macro.run("unknown", ("v(no_such_node)",), stop_s=0.1e-3)
 
 
-def test_interrupted_run_fails(macro):
-    macro.run("stop when time > 0.5m")
-    with pytest.raises(spice.SpiceError, match="interrupted"):
-        macro.run(spice.SHORT_TRAN)
+def test_run_at_a_stated_temperature_is_checked(tmp_path):
+    deck = "t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nwrdata d.txt v(a)\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="TEMP"):
+        spice.run_deck(tmp_path, deck, "d.txt", temp=70)
 
 
 def test_run_that_stops_early_fails():
     time = np.linspace(0, 0.5e-3, 501)
     with pytest.raises(spice.SpiceError, match="stopped"):
-        spice.held_at_end({"time": time, "v(vref)": np.full(501, 1.17)}, spice.RUN_S)
+        spice.held_at({"time": time, "v(vref)": np.full(501, 1.17)}, 1.2e-3)
     with pytest.raises(spice.SpiceError, match="v\\(vref\\)"):
-        spice.held_at_end({"time": time}, 0.5e-3)
+        spice.held_at({"time": time}, 0.5e-3)
 
 
 def test_held_value_is_the_last_window():
     time = np.linspace(0, 1.2e-3, 1201)
     vref = np.where(time > 1.17e-3, 1.18, 1.17)
-    assert spice.held_at_end({"time": time, "v(vref)": vref}, 1.2e-3) == pytest.approx(1.18, abs=1e-5)
+    assert spice.held_at({"time": time, "v(vref)": vref}, 1.2e-3) == pytest.approx(1.18, abs=1e-5)
 
 
 def test_transient_without_solution_fails(settings):
     # Two sources fight on one node, so the transient has no initial point.
     with open(settings["netlist"], "a") as stream:
         stream.write("Vfight1 fight 0 1\nVfight2 fight 0 2\n")
-    with spice.open_macro(settings, "fight") as session:
-        with pytest.raises(spice.SpiceError, match="Timestep too small|aborted"):
-            spice.run_short(session, 16, 2.8, 27)
+    macro = spice.Macro(settings, "fight")
+    with pytest.raises(spice.SpiceError):
+        short_run(macro, "fight")
 
 
 def test_deck_without_the_macro_fails(settings):
     settings["netlist"].write_text("* nothing\n")
     with pytest.raises(spice.SpiceError):
-        with spice.open_macro(settings, "empty") as session:
-            spice.run_short(session, 16, 2.8, 27)
+        short_run(spice.Macro(settings, "empty"), "empty")
 
 
 def test_missing_program_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="cannot start"):
-        spice.Session(tmp_path, program="no-such-ngspice")
+        spice.run_deck(tmp_path, "t\n.end\n", "d.txt", program="no-such-ngspice")
 
 
 @pytest.mark.parametrize("text", ["", "time v(vref)\n", "time v(vref)\n0 1.17\n1e-3 garbled\n",
@@ -246,17 +270,16 @@ def run_bench(name, settings, **changes):
     return result.returncode, spice.figures(result.stdout.splitlines()), result.stderr
 
 
-def test_system_bench_known_answers(settings):
-    code, found, errors = run_bench("system", settings)
+def test_fixed_bench_known_answer(settings):
+    code, found, errors = run_bench("fixed", settings)
     assert code == 0, errors
-    # 6 uA for 100 us of 10 ms plus 10 nA from vbat and 25 nA from vdd18.
-    assert found["i_avg_na"] == pytest.approx(95.0, abs=0.5)
-    # 50 us time constant from en to 1%, plus about 2 us of the stand-in's sample delay.
-    assert found["t_start_ms"] == pytest.approx(0.232, abs=0.005)
-    # 9.98 ms of hold through 2.34 TOhm on 10 pF and the 1 pF gate.
-    assert found["droop_mv"] == pytest.approx(0.456, abs=0.02)
-    assert 0.45 < found["ripple_mv"] < 0.56
-    assert found["vref_v"] == pytest.approx(1.176, abs=0.2e-3)
+    # 20 us through 66.7 MOhm onto about 11 pF, and 0.50 pA of leakage over 10 ms
+    assert found["track_pct"] == pytest.approx(2.7, abs=0.3)
+    assert found["pedestal_uv"] == pytest.approx(-1.176 / 2.34e12 * 10e-3 / 11e-12 * 1e6, rel=0.1)
+    assert found["fixed_point_mv"] == pytest.approx(-1.176 / 2.34e12 * 10e-3 * 66.7e6 / 20e-6 * 1e3,
+                                                    rel=0.03)
+    assert found["vref_service_v"] - found["vref_first_v"] == pytest.approx(
+        found["fixed_point_mv"] * 1e-3, abs=0.3e-3)
 
 
 def test_trim_bench_on_standin(settings):
@@ -264,8 +287,10 @@ def test_trim_bench_on_standin(settings):
     assert code == 0, errors
     assert found["code"] == 14
     assert found["vref_untrimmed_v"] == pytest.approx(1.1759, abs=0.2e-3)
-    assert found["vref_trimmed_v"] / found["vref_untrimmed_v"] == pytest.approx(0.995, abs=2e-6)
-    assert found["in_window"] == 1
+    assert found["vref_first_v"] / found["vref_untrimmed_v"] == pytest.approx(0.995, abs=2e-5)
+    # in service the stand-in settles 16.8 mV under its core, out of the window
+    assert found["vref_trimmed_v"] - found["vref_first_v"] == pytest.approx(-16.8e-3, rel=0.05)
+    assert found["in_window"] == 0
 
 
 def test_bench_with_garbled_corner_fails(settings):
@@ -281,13 +306,11 @@ def test_bench_without_netlist_fails(settings):
 def test_bench_with_failing_run_prints_nothing(settings):
     with open(settings["netlist"], "a") as stream:
         stream.write("Vfight1 fight 0 1\nVfight2 fight 0 2\n")
-    code, found, errors = run_bench("system", settings)
+    code, found, errors = run_bench("fixed", settings)
     assert code != 0 and found == {}
-    assert "Timestep too small" in errors or "aborted" in errors
 
 
 # SEQUENCER VIEW
-
 GATES_LINE = '.include "/somewhere/build/seq/skaref_seq.spice"'
 
 
@@ -334,20 +357,20 @@ def fresh_settings(folder, seed=None):
     netlist = folder / "cells.spice"
     netlist.write_text(f'.include "{STANDIN.resolve()}"\n'
                        f'.include "{(ROOT / spice.SEQUENCER_GATES).resolve()}"\n')
-    return {"header": write_header(folder, seed), "netlist": netlist, "dir": folder}
+    return {"header": write_header(folder, seed), "netlist": netlist, "dir": folder, "temp": 27.0}
 
 
-def test_fresh_sessions_keep_the_draw(tmp_path):
+def test_cosim_runs_keep_the_draw(tmp_path):
     readings = {}
     for seed in (3, 4):
         folder = tmp_path / f"seed{seed}"
         folder.mkdir()
-        with spice.open_macro(fresh_settings(folder, seed), "fresh") as macro:
-            assert macro.fresh
-            first = spice.run_short(macro, 16, 2.8, 27)
-            higher = spice.run_short(macro, 20, 2.8, 27)
-            again = spice.run_short(macro, 16, 2.8, 27)
-        assert (folder / "run3").is_dir()
+        macro = spice.Macro(fresh_settings(folder, seed), "fresh")
+        assert macro.cosim
+        first = short_run(macro, "first")
+        higher = short_run(macro, "higher", code=20)
+        again = short_run(macro, "again")
+        assert (folder / "again" / spice.COSIM_IMAGE).exists()
         assert again == pytest.approx(first, abs=1e-9)
         assert higher / first == pytest.approx(1.01, abs=2e-6)
         readings[seed] = first

@@ -1,38 +1,27 @@
 import os
-import queue
 import re
 import subprocess
 import sys
-import threading
 import warnings
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from skaref import measure
 
-SETTINGS = (
-    "set num_threads=1",
-    "set ngbehavior=hsa",
-    "set ng_nomodcheck",
-    "set norefvalue",
-    "set numdgt=10",
-    "set wr_singlescale",
-    "set wr_vecnames",
-)
-
-# A hang guard only. Every command is expected to finish far sooner; the runs themselves are
-# bounded by their stop time, not by the clock.
-HANG_GUARD_S = 3600
-
 FAILURE = re.compile(
     r"\berror\b|failed!|fatal|aborted|interrupted|timestep too small"
     r"|no such (command|vector|variable)|is not available|could not find",
     re.IGNORECASE,
 )
-PROMPT = re.compile(r"^ngspice \d+ -> ")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]@#:]*)\s*=\s*({NUMBER})\s*$")
+
+# runs of one bench at once, each a single-thread ngspice process
+MAX_WORKERS = 8
+# A hang guard only. Every run is bounded by its stop time and finishes far sooner.
+HANG_GUARD_S = 3600
 
 
 class SpiceError(RuntimeError):
@@ -49,91 +38,6 @@ def figures(lines):
     return found
 
 
-class Session:
-    def __init__(self, folder, log_name="ngspice.log", program="ngspice", guard_s=HANG_GUARD_S):
-        self.folder = Path(folder)
-        self.guard_s = guard_s
-        self.count = 0
-        self.log = open(self.folder / log_name, "w")
-        try:
-            # -n skips any .spiceinit, so the session has only the settings below.
-            self.process = subprocess.Popen(
-                [program, "-n", "-p"], cwd=self.folder, text=True, bufsize=1,
-                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        except OSError as error:
-            self.log.close()
-            raise SpiceError(f"cannot start {program}: {error}") from error
-        self.lines = queue.Queue()
-        threading.Thread(target=self._read, daemon=True).start()
-        for setting in SETTINGS:
-            self.run(setting)
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
-
-    def _read(self):
-        for line in self.process.stdout:
-            self.lines.put(line.rstrip("\n"))
-        self.lines.put(None)
-
-    def run(self, command):
-        """Run one command and return its output lines; any ngspice failure raises."""
-        if "\n" in command:
-            raise ValueError("one command a call")
-        self.count += 1
-        mark = f"@@done{self.count}@@"
-        self.log.write(f"> {command}\n")
-        try:
-            self.process.stdin.write(f"{command}\necho {mark}\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, ValueError) as error:
-            raise SpiceError(f"ngspice has exited before '{command}'") from error
-
-        output = []
-        while True:
-            try:
-                line = self.lines.get(timeout=self.guard_s)
-            except queue.Empty:
-                self.process.kill()
-                raise SpiceError(f"'{command}' still running after {self.guard_s} s") from None
-            if line is None:
-                self.log.flush()
-                raise SpiceError(f"ngspice exited during '{command}'")
-            self.log.write(line + "\n")
-            if line.strip() == mark:
-                break
-            # The pipe echoes every command, behind a prompt from the second one on.
-            if PROMPT.match(line) or line.strip() == command:
-                continue
-            output.append(line)
-        self.log.flush()
-
-        failures = [line for line in output if FAILURE.search(line)]
-        if failures:
-            raise SpiceError(f"'{command}': " + " | ".join(failures))
-        return output
-
-    def source(self, deck):
-        return self.run(f"source {deck}")
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except (BrokenPipeError, ValueError):
-                pass
-            try:
-                self.process.wait(timeout=60)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-                self.process.wait()
-        self.log.close()
-
-
 def read_wrdata(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
     path = Path(path)
@@ -147,6 +51,13 @@ def read_wrdata(path):
             raise SpiceError(f"{path}: {error}") from error
     if not names or data.size == 0 or data.shape[1] != len(names):
         raise SpiceError(f"{path}: {len(names)} names against data of shape {data.shape}")
+    if names[0] == "time":
+        # Tight tolerances give steps below the printed resolution next to breakpoints, and
+        # those rows repeat a time. The first of each is kept.
+        keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+        if np.any(np.diff(data[keep, 0]) <= 0):
+            raise SpiceError(f"{path}: time runs backwards")
+        data = data[keep]
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
@@ -154,29 +65,43 @@ def read_wrdata(path):
 
 TRIM_BITS = 5
 MID_CODE = 16
-RUN_S = 1.2e-3
 WINDOW_S = 20e-6
-SHORT_TRAN = "tran 0.1u 1.2m 0 0.5u"
-SHORT_SAVES = ("v(vref)", "v(xdut.on)")
 ON_LEVEL_V = 0.8  # half of the lowest vdd18
 MACRO = "skaref"
 MACRO_PARENTS = ("skaref_sh", "skaref")
+
+CLOCK_PERIOD_S = 20e-6
+CLOCK_DELAY_S = 10e-6
+EDGE_S = 20e-9
+# en rises in the middle of a low half of the clock, so that the synchroniser's outcome does
+# not depend on the time step
+EN_RISE_S = 25e-6
+RAMP_S = 5e-6  # of vbat and vdd18 from zero
+# The trim pins step in the first hold, once the core is off and before the cycle that the
+# in-service method reads begins.
+STEP_S = 0.75e-3
+
+# Tolerances of every whole-macro run. A held vref reads microvolt moves over 10 ms, so gmin is
+# far below the default 1e-12 S, which reads as tens of fA into an 11 pF node.
+OPTIONS = "reltol=1e-5 gmin=1e-19"
 
 DECK = """\
 skaref {title}
 .include {header}
 .include {netlist}
 {parents}
-.param {bits}
 
 * SUPPLIES
-Vbat vbat 0 {vbat}
-Vdd18 vdd18 0 {{vdd18}}
+* Both rails ramp up from zero with en low, and the run starts from every node at zero (uic),
+* an initial state that needs no operating point. The macro has floating held nodes, on which
+* the operating point fails and ngspice falls back to a transient one of its own.
+Vbat vbat 0 pwl(0 0 {ramp:.9g} {vbat})
+Vdd18 vdd18 0 {vdd18_wave}
 
 * LOGIC INPUTS
 {clock}
 Rclk clk_s clk 1k
-Ven en_s 0 pwl(0 0 30u 0 30.02u {{vdd18}})
+Ven en_s 0 {en_wave}
 Ren en_s en 1k
 {trim}
 
@@ -185,7 +110,18 @@ Xdut vbat vdd18 0 clk en trim4 trim3 trim2 trim1 trim0 vref ready skaref
 * VREF LOAD
 XMload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+.option {options}
 .save {saves}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option temp={temp:g}
+tran {tstep:.9g} {stop:.9g} 0 {tmax:.9g} uic
+wrdata {data} {saves}
+quit
+.endc
 .end
 """
 
@@ -193,7 +129,20 @@ XMload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=5.8 as=5.8 pd=40.58 
 def code_bits(code):
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2**TRIM_BITS:
         raise ValueError(f"trim code {code!r} is outside 0..{2**TRIM_BITS - 1}")
-    return {f"b{bit}": (code >> bit) & 1 for bit in range(TRIM_BITS)}
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+def trim_sources(code, step_code=None, step_s=STEP_S):
+    """Trim pins at a code, stepped to step_code at step_s when one is given."""
+    bits = code_bits(code)
+    after = code_bits(code if step_code is None else step_code)
+    lines = []
+    for bit in reversed(range(TRIM_BITS)):
+        start, end = f"{{vdd18*{bits[bit]}}}", f"{{vdd18*{after[bit]}}}"
+        lines.append(f"Vtrim{bit} trim{bit}_s 0 pwl(0 {start} {step_s:.9g} {start} "
+                     f"{step_s + EDGE_S:.9g} {end})")
+        lines.append(f"Rtrim{bit} trim{bit}_s trim{bit} 1k")
+    return "\n".join(lines)
 
 
 def macro_parents(netlist_text, cells):
@@ -211,11 +160,6 @@ def macro_parents(netlist_text, cells):
             raise SpiceError(f"{name} is neither in the netlist nor at {path}")
         parents.append(path.resolve())
     return parents
-
-
-CLOCK_PERIOD_S = 20e-6
-CLOCK_DELAY_S = 10e-6
-EDGE_S = 20e-9
 
 
 def clock_source(stop_s, name="Vclk", node="clk_s"):
@@ -258,17 +202,51 @@ def cosim_netlist(netlist_text, root="."):
 
 
 def macro_deck(title, header, netlist, parents=(), code=MID_CODE, saves=("v(vref)",),
-               stop_s=RUN_S, vbat=None):
-    code_bits(code)
-    trim = "\n".join(
-        f"Vtrim{bit} trim{bit}_s 0 {{vdd18*b{bit}}}\nRtrim{bit} trim{bit}_s trim{bit} 1k"
-        for bit in reversed(range(TRIM_BITS)))
+               stop_s=1.2e-3, vbat=None, temp=27, step_code=None, data="macro.txt",
+               options=OPTIONS, tstep=0.5e-6, tmax=1e-6, clock=None, en=None, vdd18=None):
+    """The whole-macro deck.
+
+    clock is the clock source's text, by default clock_source(); en and vdd18 are the waves
+    of those sources (for example "pwl(...)"), by default en rising once at EN_RISE_S and
+    vdd18 ramping up with vbat.
+    """
+    if en is None:
+        en = f"pwl(0 0 {EN_RISE_S:.9g} 0 {EN_RISE_S + EDGE_S:.9g} {{vdd18}})"
+    if vdd18 is None:
+        vdd18 = f"pwl(0 0 {RAMP_S:.9g} {{vdd18}})"
     return DECK.format(
         title=title, header=Path(header).resolve(), netlist=Path(netlist).resolve(),
         parents="\n".join(f".include {Path(path).resolve()}" for path in parents),
-        bits=" ".join(f"{name}={value}" for name, value in code_bits(code).items()),
-        trim=trim, saves=" ".join(saves), clock=clock_source(stop_s),
-        vbat="{vdd}" if vbat is None else f"{float(vbat):g}")
+        trim=trim_sources(code, step_code), saves=" ".join(saves),
+        clock=clock_source(stop_s) if clock is None else clock,
+        en_wave=en, vdd18_wave=vdd18, ramp=RAMP_S,
+        vbat="{vdd}" if vbat is None else f"{float(vbat):g}", temp=float(temp),
+        options=options, tstep=tstep, stop=stop_s, tmax=tmax, data=data)
+
+
+def run_deck(folder, deck_text, data, temp=None, program="ngspice"):
+    """Run one deck in batch in its own folder and return the columns it wrote."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text)
+    try:
+        result = subprocess.run([program, "-b", "-n", "run.sp"], cwd=folder, text=True,
+                                capture_output=True, timeout=HANG_GUARD_S, check=False)
+    except OSError as error:
+        raise SpiceError(f"cannot start {program}: {error}") from error
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{folder}: still running after {HANG_GUARD_S} s") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failures = [line for line in log.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        raise SpiceError(f"{folder}: exit {result.returncode}: " + " | ".join(failures[:5]))
+    if temp is not None:
+        stated = [float(match.group(1)) for match in re.finditer(
+            rf"analysis at TEMP = ({NUMBER})", log)]
+        if not stated or any(abs(value - temp) > 1e-6 for value in stated):
+            raise SpiceError(f"{folder}: run at {temp} C reports TEMP {stated}")
+    return read_wrdata(folder / data)
 
 
 def environment():
@@ -293,117 +271,54 @@ def environment():
 
 
 class Macro:
-    """The whole-macro testbench of one run folder.
+    """Runs of the whole macro for one corner and sample, each in a folder of its own.
 
-    With the sequencer's gates in the netlist, the sequencer is taken through its d_cosim view.
-    Icarus cannot start again in the same ngspice process after a reset, so every short run
-    then has a session of its own. The header's seed gives each of them the same mismatch
-    draw. A netlist without the sequencer (a stand-in) keeps one session for all its runs,
-    with alterparam and reset.
+    By default the sequencer is taken through its d_cosim view of the same RTL. Icarus cannot
+    start twice in one ngspice process, so every run is its own batch process, and the
+    header's seed gives each of them the same mismatch draw.
     """
 
-    def __init__(self, settings, title, saves=SHORT_SAVES, cells="cells", stop_s=RUN_S,
-                 cosim=True):
+    def __init__(self, settings, title, cells="cells", cosim=True):
         self.settings = settings
         self.title = title
-        self.saves = saves
-        self.stop_s = stop_s
-        self.count = 0
         netlist_text = settings["netlist"].read_text()
         self.parents = macro_parents(netlist_text, cells)
         self.netlist = settings["netlist"]
-        self.fresh = cosim and SEQUENCER_GATES in netlist_text
-        if self.fresh:
+        self.cosim = cosim and SEQUENCER_GATES in netlist_text
+        if self.cosim:
             self.netlist = settings["dir"] / "netlist_cosim.spice"
             self.netlist.write_text(cosim_netlist(netlist_text))
-        self.session = None
-        if not self.fresh:
-            self.session = self.open(settings["dir"], MID_CODE)
 
-    def open(self, folder, code, vbat=None):
-        # the d_cosim view names its image relative to the session's folder
-        if self.fresh:
+    def run(self, name, saves, code=MID_CODE, vbat=None, temp=None, **deck):
+        """One transient in the folder name; returns its columns."""
+        folder = self.settings["dir"] / name
+        folder.mkdir(parents=True, exist_ok=True)
+        if self.cosim:
+            # the d_cosim view names its image relative to the run's folder
             image = (Path(SEQUENCER_COSIM).parent / COSIM_IMAGE).resolve()
             if not image.is_file():
                 raise SpiceError(f"{image} does not exist; build it with make netlist")
-            link = Path(folder) / COSIM_IMAGE
+            link = folder / COSIM_IMAGE
             if not link.exists():
                 link.symlink_to(image)
-        deck = Path(folder) / "macro.sp"
-        deck.write_text(macro_deck(self.title, self.settings["header"], self.netlist,
-                                   self.parents, code, self.saves, self.stop_s, vbat))
-        session = Session(folder)
-        try:
-            session.source(deck.name)
-        except SpiceError:
-            session.close()
-            raise
-        return session
+        temp = self.settings["temp"] if temp is None else temp
+        text = macro_deck(f"{self.title} {name}", self.settings["header"], self.netlist,
+                          self.parents, code, saves, vbat=vbat, temp=temp, **deck)
+        columns = run_deck(folder, text, "macro.txt", temp)
+        # A sequencer view that failed to load leaves on low and no error behind.
+        if "v(xdut.on)" in columns and columns["v(xdut.on)"].max() < ON_LEVEL_V:
+            raise SpiceError(f"{name}: on never rose, so the sequencer did not run")
+        return columns
 
-    def run(self, command):
-        """A command in the testbench's own session, opened at code 16 on first use."""
-        if self.session is None:
-            self.session = self.open(self.settings["dir"], MID_CODE)
-        return self.session.run(command)
-
-    @property
-    def folder(self):
-        return self.settings["dir"]
-
-    def close(self):
-        if self.session is not None:
-            self.session.close()
-            self.session = None
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
+    def run_all(self, jobs):
+        """Several runs at once, one ngspice process each; jobs are keyword sets of run()."""
+        with ThreadPoolExecutor(max_workers=min(MAX_WORKERS, max(1, len(jobs)))) as pool:
+            futures = [pool.submit(self.run, **job) for job in jobs]
+            return [future.result() for future in futures]
 
 
-def open_macro(settings, title, saves=SHORT_SAVES, cells="cells", cosim=True, stop_s=RUN_S):
-    return Macro(settings, title, saves, cells, stop_s, cosim)
-
-
-def run_short(macro, code, vbat, temp):
-    """Held vref, averaged over the last 20 us of a 1.2 ms run from en."""
-    code_bits(code)
-    if macro.fresh:
-        macro.count += 1
-        folder = macro.folder / f"run{macro.count}"
-        folder.mkdir(exist_ok=True)
-        session = macro.open(folder, code, vbat)
-    else:
-        session = macro.session
-        for name, value in code_bits(code).items():
-            session.run(f"alterparam {name}={value}")
-        session.run(f"alterparam vdd={vbat}")
-        session.run("reset")
-    try:
-        # reset restores the deck's .temp, so the temperature is set after it.
-        session.run(f"option temp={temp}")
-        output = session.run(SHORT_TRAN)
-        stated = [float(match.group(1)) for line in output
-                  if (match := re.search(rf"analysis at TEMP = ({NUMBER})", line))]
-        if not stated or any(abs(value - temp) > 1e-6 for value in stated):
-            raise SpiceError(f"run at {temp} C reports TEMP {stated}")
-
-        data_file = f"vref_code{code}_vbat{vbat}_temp{temp}.txt"
-        session.run(f"wrdata {data_file} v(vref) v(xdut.on)")
-        columns = read_wrdata(session.folder / data_file)
-    finally:
-        if session is not macro.session:
-            session.close()
-
-    # A sequencer view that failed to load leaves on low and no error behind.
-    if "v(xdut.on)" not in columns or columns["v(xdut.on)"].max() < ON_LEVEL_V:
-        raise SpiceError("on never rose, so the sequencer did not run")
-    return held_at_end(columns, RUN_S)
-
-
-def held_at_end(columns, stop):
-    """vref averaged over the last 20 us before stop, from a run that must reach stop."""
+def held_at(columns, stop):
+    """vref averaged over the 20 us before stop, from a run that must reach stop."""
     if "time" not in columns or "v(vref)" not in columns:
         raise SpiceError("the run wrote no time or v(vref)")
     time, vref = columns["time"], columns["v(vref)"]

@@ -2,8 +2,11 @@
 * core = (1.176 + 8 (ratio - 0.5) + 0.4m (vbat - 2.8)) (1 + 30u (T - 27)) (1 + 0.0025 (code - 16))
 * follows en with a 50 us time constant. ratio comes from a matched res_high_po pair, so it
 * carries the mismatch draw. on, conn and smp keep the macro's timing from a first on at 50 us.
-* vref is sampled onto 10 pF during smp and sags through 2.34 TOhm in hold (23.4 s). vbat draws 6 uA
-* while on plus 10 nA, vdd18 draws 25 nA, so a regular cycle averages 95 nA.
+* vref is sampled onto 10 pF during smp, through 200 kOhm in the first cycle and through 66.7 MOhm
+* in regular windows, and sags through 2.34 TOhm in hold (23.4 s). In service it settles at
+* vcore - (vref/2.34T) (10 ms) (66.7M) / (20 us), about 16.8 mV below the core, since the switch
+* conducts for 20 us of each window. vbat draws 6 uA while on plus 10 nA, vdd18 draws
+* 25 nA, so a regular cycle averages 95 nA.
 .subckt skaref vbat vdd18 vss clk en trim4 trim3 trim2 trim1 trim0 vref ready
 
 * MISMATCH SOURCE
@@ -44,7 +47,10 @@ Bcore vcore vss V = v(en_slow,vss) / v(vdd18,vss)
 * has not yet moved at the smp edge even with the step of a B-source phase.
 Rsmp smp smp_late 100k
 Csmp smp_late vss 10p
-Bsample vcore vref I = (v(smp_late,vss) > 0.5 * v(vdd18,vss)) * (v(vcore,vss) - v(vref,vss)) / 200k
+Bsample vcore vref I = (v(smp_late,vss) > 0.5 * v(vdd18,vss)) * (v(vcore,vss) - v(vref,vss))
++ / (time < 1m ? 200k : 66.7meg)
+* the held side of the switch, as the macro names it
+Xsh vcore skaref_standin_x
 Chold vref vss 10p
 Rleak vref vss 2.34T
 
@@ -53,3 +59,8 @@ Bcore_supply vbat vss I = 6u * v(on,vss) / v(vdd18,vss)
 Ibias vbat vss 10n
 Iseq vdd18 vss 25n
 .ends skaref
+
+.subckt skaref_standin_x vcore
+Rx vcore x 1
+Cx x 0 1f
+.ends skaref_standin_x

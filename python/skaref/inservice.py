@@ -1,0 +1,110 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from skaref import measure
+
+CYCLE_S = 10e-3
+# One cycle is read from the first hold to the hold after the first regular window, at the same
+# time after the end of each window (SETTLED_S), so that the edges' transients have died out at
+# both ends. The first on-phase is 400 us longer than a regular one, so that stretch is 400 us
+# short of a cycle, and the drift of the late hold over the missing time is added. The trim pins
+# step between the two readings, at spice.STEP_S.
+SETTLED_S = 440e-6
+STOP_S = 10.6e-3
+FIRST_READ_S = 1.0e-3  # the first-cycle reading of a production test
+LATE_HOLD_S = (5e-3, 9.5e-3)  # where the drift rate of the hold is read
+STEP_CODES = 2
+SAVES = ("v(vref)", "v(xdut.xsh.x)", "v(xdut.smp)", "v(xdut.on)")
+
+
+def step_codes(code):
+    """The codes that the two runs step to in the first hold, clamped to the trim's range."""
+    return min(code + STEP_CODES, 31), max(code - STEP_CODES, 0)
+
+
+@dataclass
+class Move:
+    """One regular cycle of a run: vref's move over it, and the window it saw."""
+    move: float         # vref's move over one cycle
+    distance: float     # X's window average less vref at the window start
+    x_window: float     # X's window average
+    first: float        # vref at FIRST_READ_S
+
+
+def cycle_move(columns, level, stop=STOP_S, first_read=FIRST_READ_S):
+    """The Move of a run from its first two sample windows, the second before stop."""
+    for name in ("time", "v(vref)", "v(xdut.xsh.x)", "v(xdut.smp)"):
+        if name not in columns:
+            raise ValueError(f"the run wrote no {name}")
+    time, vref, x = columns["time"], columns["v(vref)"], columns["v(xdut.xsh.x)"]
+    if time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"the run stopped at {time[-1]} s, before {stop} s")
+
+    rising = measure.edges(time, columns["v(xdut.smp)"], level, rising=True)
+    falling = measure.edges(time, columns["v(xdut.smp)"], level, rising=False)
+    if rising.size != 2 or falling.size != 2 or not (
+            rising[0] < falling[0] < first_read < LATE_HOLD_S[1] < rising[1] < falling[1]
+            and falling[1] + SETTLED_S <= stop):
+        raise ValueError(f"expected the first and one regular sample window before {stop} s, "
+                         f"found rising edges {rising} and falling edges {falling}")
+    start, end = falling[0] + SETTLED_S, falling[1] + SETTLED_S
+    rate = (measure.value_at(time, vref, LATE_HOLD_S[1])
+            - measure.value_at(time, vref, LATE_HOLD_S[0])) / (LATE_HOLD_S[1] - LATE_HOLD_S[0])
+
+    x_window = measure.window_average(time, x, rising[1], falling[1])
+    before = measure.value_at(time, vref, rising[1])
+    return Move(
+        move=(measure.value_at(time, vref, end) - measure.value_at(time, vref, start)
+              + rate * (CYCLE_S - (end - start))),
+        distance=x_window - before,
+        x_window=x_window,
+        first=measure.window_average(time, vref, first_read - 20e-6, first_read),
+    )
+
+
+def fixed_point(code, up, down, up_code, down_code):
+    """Share s, step c a cycle and the in-service vref X_w(code) + c/s from the two runs.
+
+    Each run moves vref by s d + c over one cycle. Steps of equal size and opposite sign
+    cancel the even-order growth of the pseudo-resistor's conductance with d.
+    """
+    for move in (up, down):
+        values = (move.move, move.distance, move.x_window)
+        if not all(np.isfinite(value) for value in values):
+            raise ValueError(f"a run gave a non-finite figure: {move}")
+    if not (down_code <= code <= up_code and down_code < up_code):
+        raise ValueError(f"code {code} is not between {down_code} and {up_code}")
+    spread = up.distance - down.distance
+    if abs(spread) < 1e-6:
+        raise ValueError(f"the two runs' distances differ by only {spread} V")
+    share = (up.move - down.move) / spread
+    if not 0 < share < 1:
+        raise ValueError(f"share {share} of one window is outside 0 to 1")
+    step = (up.move + down.move - share * (up.distance + down.distance)) / 2
+    fraction = (code - down_code) / (up_code - down_code)
+    x_window = down.x_window + fraction * (up.x_window - down.x_window)
+    return {"share": share, "step": step, "offset": step / share, "vref": x_window + step / share}
+
+
+def service_jobs(code, vbat=None, temp=None, name="service", saves=SAVES, **deck):
+    """The two runs of one code at one supply and temperature, as jobs of Macro.run_all."""
+    up_code, down_code = step_codes(code)
+    return [dict(name=f"{name}_{side}", saves=saves, code=code, step_code=step, vbat=vbat,
+                 temp=temp, stop_s=STOP_S + 20e-6, **deck)
+            for side, step in (("up", up_code), ("down", down_code))]
+
+
+def service_figures(code, columns_up, columns_down, level):
+    """Share, step, offset and in-service vref of one code from its two runs' columns."""
+    up_code, down_code = step_codes(code)
+    up, down = cycle_move(columns_up, level), cycle_move(columns_down, level)
+    found = fixed_point(code, up, down, up_code, down_code)
+    found["first"] = (up.first + down.first) / 2
+    return found
+
+
+def in_service(macro, code, level, vbat=None, temp=None, name="service", **deck):
+    """The in-service figures of one code at one supply and temperature."""
+    up, down = macro.run_all(service_jobs(code, vbat, temp, name, **deck))
+    return service_figures(code, up, down, level)

@@ -102,3 +102,76 @@ Each entry is a design failure that we met on the way, with its cause and the fi
 - Cause: ngspice lowercases the path given in the d_cosim model's sim_args.
 - Fix: python/skaref/cosim.py names the image relative to the folder that ngspice runs in, and
   the benches place a link to build/cosim/skaref_seq_cosim.vvp in each session's folder.
+
+## Charge stored in the pseudo-resistor's inner nodes
+
+- Seen: in the whole macro at tt, vref rose by about 40 uV through every hold, decelerating over
+  9 ms, while X sat 4.8 mV above it. The DC conductance between X and vref (operating points of
+  each device with X and vref forced) carried only 0.03 fA there.
+- Cause: the four 2/2 units in series had three inner nodes. The 0.7 V gate step at the window end
+  left them hundreds of mV off, and they bled into vref through the off channels for the whole
+  hold. With a tracking share of 0.5 % this one term moved the fixed point by several mV.
+- Fix: one 4/2 device, a third of the replica's W/L. It has no inner nodes, and its lower
+  resistance (about 60 MOhm) raises the share of one window to 2.0 to 2.7 %, which divides
+  every per-cycle term by about five.
+
+## Window-end order
+
+- Seen: the conn delay of two 1/4 inverters gave S1 only 12 to 25 ns after PR's gate, and the core
+  turned off 0.3 to 1.0 us after S1 (edge runs of skaref_sh at the three corners and the two
+  supply crossings).
+- Cause: the inverters were sized for a delay that their strong pull-downs never gave, and the
+  core's on had no delay at all.
+- Fix: weak pull-up stacks (0.42/20 devices) charging 0.6 pF, two devices for conn and four for
+  on, so that both delays scale alike. S1 opens 1.0 to 3.2 us after smp and the core turns off
+  a further 1.1 to 3.4 us later, with the rising edges passing at once (order bench).
+
+## PR gate levels taken from X
+
+- Seen: with the gate switches' high level on X, the fixed point at tt moved from +0.24 to
+  -0.91 mV, and the window average of X fell by 0.7 mV.
+- Cause: the gate charge of PR and its dummies was drawn from X, and so from vcore, in the
+  window, which dipped X by 3.3 mV at the window start.
+- Fix: the high level comes from the guard output again, with a 2 pF reservoir on vg so that the
+  gate charge sags it by about 10 mV instead of 50 mV, and the dummies switch in step with PR.
+  The vref spikes at the window edges fell from 0.55 mV to 0.14 mV at tt.
+
+## Gate charge shared into vpr
+
+- Seen: vpr rose 20 mV at each window edge and took tens of us to return, so PR's conductance
+  changed by half within one window.
+- Cause: 0.5 pF on vpr against about 30 fF of gate switched onto it.
+- Fix: 3 pF on vpr.
+
+## Operating point of the whole macro
+
+- Seen: every whole-macro run and the hold bench fell back from gmin and source stepping to
+  ngspice's transient operating point.
+- Cause: vref, X and the guard's nodes float with en low, and the bias has a zero-current state.
+- Fix: the runs start from every node at zero (uic) with both rails ramping up in 5 us while en
+  is low, which is the state at power-up and needs no operating point.
+
+## Bypass NMOS at minimum width
+
+- Seen: with the bypass NMOS half cut to 0.42 um to shrink its junction on vref, the hold bench's
+  first cycle left vref 80 mV short of the source at ss, 0 C, 2.2 V.
+- Cause: at that corner the PMOS half barely conducts near 1.1 V, and the NMOS half alone charges
+  C_hold.
+- Fix: back to 2 um. The hold term is kept small through the guard's offset instead.
+
+## In-service reading taken too early
+
+- Seen: the two-run method first read one cycle from 0.6 to 10.6 ms and gave a pedestal 12 uV
+  more positive than the regular cycle's own terms.
+- Cause: 0.6 ms is 70 us after the first window, when vref was still recovering from that
+  window's edges, while 10.6 ms is 450 us after the regular one.
+- Fix: both ends are read 440 us after the end of a window, and the drift of the late hold over
+  the 400 us by which that stretch falls short of a cycle is added.
+
+## Repeated time points at tight tolerances
+
+- Seen: a run at reltol 1e-6 wrote rows whose times repeat at the printed precision, and the
+  measurements refused the trace.
+- Cause: steps below 1e-14 s next to breakpoints.
+- Fix: python/skaref/spice.py keeps the first row of each repeated time and fails if time ever
+  runs backwards.
