@@ -47,6 +47,7 @@ signoff: netlist
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/skaref.toml
+	signoff run signoff/skaref_sh.toml
 
 test: pytest logic signoff
 

@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -34,10 +35,9 @@ def cases(stop_s=STOP_S):
     return [
         dict(name="supply_loss", saves=SAVES, stop_s=stop_s, clock=running, en=en_pulse,
              vdd18=supply_loss),
-        dict(name="en_drop", saves=SAVES, stop_s=stop_s, clock=running, en=en_pulse),
-        dict(name="clock_on", saves=SAVES, stop_s=RETURN_S, clock=clock.clock_source(LOSS_S)),
-        dict(name="clock_hold", saves=SAVES, stop_s=1.2e-3,
-             clock=clock.clock_source(HOLD_STOP_S)),
+        dict(name="en_drop", saves=SAVES, stop_s=stop_s, en=en_pulse, clock_stop_s=None),
+        dict(name="clock_on", saves=SAVES, stop_s=RETURN_S, clock_stop_s=LOSS_S),
+        dict(name="clock_hold", saves=SAVES, stop_s=1.2e-3, clock_stop_s=HOLD_STOP_S),
     ]
 
 
@@ -60,8 +60,21 @@ def restart_figures(columns, prefix):
 
 
 def measurement(settings, cells="cells"):
-    macro = spice.Macro(settings, "modes", cells=cells, cosim=False)
-    loss, drop, stopped_on, stopped_hold = macro.run_all(cases())
+    # Only the loss of vdd18 needs the sequencer's gates, which lose their state with the rail;
+    # the other cases take the same RTL through d_cosim, with the plain clock it needs.
+    gates = spice.Macro(settings, "modes", cells=cells, cosim=False)
+    rtl = spice.Macro(settings, "modes", cells=cells, cosim=True)
+    loss_job, *rtl_jobs = cases()
+    for job in rtl_jobs:
+        stop = job["clock_stop_s"]
+        job["clock"] = spice.clock_source(stop) if stop else spice.clock_source(job["stop_s"])
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        loss_run = pool.submit(gates.run, **loss_job)
+        runs = [pool.submit(rtl.run, **{key: value for key, value in job.items()
+                                        if key != "clock_stop_s"}) for job in rtl_jobs]
+        loss = loss_run.result()
+        drop, stopped_on, stopped_hold = (run.result() for run in runs)
+
     found = restart_figures(loss, "lost")
     found.update(restart_figures(drop, "en_drop"))
     found["stopped_on_na"] = measure.average_current(

@@ -1,63 +1,91 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from skaref import measure, spice  # noqa: E402
+from skaref import clock, inservice, measure, spice  # noqa: E402
 
-STOP_S = 20.5e-3
-TRAN = "tran 0.5u 20.5m 0 1u"
-VECTORS = ("v(vref)", "v(en)", "v(xdut.on)", "v(xdut.smp)", "i(vbat)", "i(vdd18)")
+CODE = spice.MID_CODE
+STOP_S = inservice.STOP_S + 20e-6
+# one whole cycle from the first hold, with the first regular window in it
+CYCLE = (inservice.STOP_S - inservice.CYCLE_S, inservice.STOP_S)
 SETTLED_FRACTION = 0.01
+SUPPLIES = ("i(vbat)", "i(vdd18)")
+SEQUENCE = (clock.EN_VECTOR, *clock.PHASE_VECTORS.values())
+CYCLE_SAVES = ("v(vref)", *SEQUENCE, *SUPPLIES)
+SERVICE_SAVES = tuple(dict.fromkeys(inservice.SAVES + SEQUENCE))
 
 
-def measurement(settings):
-    with spice.open_macro(settings, "system", saves=VECTORS, stop_s=STOP_S) as macro:
-        macro.run(TRAN)
-        macro.run("wrdata system.txt " + " ".join(VECTORS))
-    columns = spice.read_wrdata(settings["dir"] / "system.txt")
-    missing = [name for name in ("time",) + VECTORS if name not in columns]
+def jobs(source, **deck):
+    """The code-16 run of one whole cycle and the two in-service runs."""
+    cycle = dict(name="cycle", saves=CYCLE_SAVES, code=CODE, stop_s=STOP_S, clock=source, **deck)
+    service = inservice.service_jobs(CODE, name="service", saves=SERVICE_SAVES, clock=source,
+                                     **deck)
+    for job in service:
+        if job["stop_s"] != STOP_S:
+            raise spice.SpiceError(f"the in-service runs stop at {job['stop_s']} s, not {STOP_S} s")
+    return [cycle, *service]
+
+
+def cycle_figures(columns, final, vdd18):
+    """Current, start-up, ripple and droop of the code-16 run; final is the in-service vref."""
+    missing = [name for name in ("time", *CYCLE_SAVES) if name not in columns]
     if missing:
-        raise spice.SpiceError("system.txt lacks " + " ".join(missing))
-    time = columns["time"]
-    if time[-1] < STOP_S * (1 - 1e-9):
-        raise spice.SpiceError(f"run stopped at {time[-1]} s")
+        raise spice.SpiceError("the run wrote no " + " ".join(missing))
+    time, vref = columns["time"], columns["v(vref)"]
+    level = vdd18 / 2
+    start, stop = CYCLE
 
-    # EDGES
-    # Only edges after en count, so that the sequencer's power-up state cannot add one. The
-    # first on starts the stretched first cycle, the second and third bound one regular
-    # cycle. smp falls for the second time at the end of the regular window and rises for
-    # the third time at the start of the next one.
-    level = settings["vdd18"] / 2
-    en_rise = measure.edges(time, columns["v(en)"], level)
+    en_rise = measure.edges(time, columns[clock.EN_VECTOR], level)
     if en_rise.size != 1:
         raise spice.SpiceError(f"{en_rise.size} rising edges of en, expected one")
-    after = {}
-    for name, vector, rising in (("on rising", "v(xdut.on)", True),
-                                 ("smp rising", "v(xdut.smp)", True),
-                                 ("smp falling", "v(xdut.smp)", False)):
-        found = measure.edges(time, columns[vector], level, rising)
-        after[name] = found[found > en_rise[0]]
-        if after[name].size < 3 - (name == "smp falling"):
-            raise spice.SpiceError(f"{after[name].size} {name} edges after en, too few")
-    on_rise, smp_rise, smp_fall = after["on rising"], after["smp rising"], after["smp falling"]
-    cycle = (on_rise[1], on_rise[2])
-    if not (cycle[0] < smp_fall[1] < cycle[1] < smp_rise[2]):
-        raise spice.SpiceError("on and smp edges are out of order: "
-                               f"on {on_rise[:3]}, smp rising {smp_rise[:3]}, falling {smp_fall[:2]}")
+    window = measure.edges(time, columns[clock.PHASE_VECTORS["smp"]], level)
+    window = window[(window > start) & (window < stop)]
+    if window.size != 1:
+        raise spice.SpiceError(f"{window.size} sample windows start in the cycle, expected one")
 
-    # FIGURES
-    vref = columns["v(vref)"]
-    supply = columns["i(vbat)"] + columns["i(vdd18)"]
-    held = measure.window_average(time, vref, STOP_S - spice.WINDOW_S, STOP_S)
-    settled = measure.settling_time(time, vref, held, SETTLED_FRACTION, en_rise[0])
+    vbat = measure.average_current(time, columns["i(vbat)"], start, stop)
+    vdd18_current = measure.average_current(time, columns["i(vdd18)"], start, stop)
     return {
-        "i_avg_na": measure.average_current(time, supply, *cycle) * 1e9,
-        "t_start_ms": settled * 1e3,
-        "ripple_mv": measure.peak_to_peak(time, vref, *cycle) * 1e3,
-        "droop_mv": measure.droop(time, vref, smp_fall[1], smp_rise[2]) * 1e3,
-        "vref_v": held,
+        "i_avg_na": (vbat + vdd18_current) * 1e9,
+        "i_vbat_na": vbat * 1e9,
+        "i_vdd18_na": vdd18_current * 1e9,
+        "t_start_ms": measure.settling_time(time, vref, final, SETTLED_FRACTION, en_rise[0]) * 1e3,
+        "ripple_mv": measure.peak_to_peak(time, vref, start, stop) * 1e3,
+        "droop_mv": measure.droop(time, vref, start, window[0]) * 1e3,
     }
 
 
-spice.run_bench(measurement)
+def measurement(settings, cells="cells", source=None, **deck):
+    gates = spice.Macro(settings, "system", cells=cells, cosim=False)
+    if spice.SEQUENCER_GATES not in gates.netlist.read_text():
+        raise spice.SpiceError(f"the netlist does not include {spice.SEQUENCER_GATES}")
+    source = clock.clock_source(STOP_S) if source is None else source
+    cycle_job, up_job, down_job = jobs(source, **deck)
+
+    # The code-16 cycle runs the sequencer's gates, so that the vdd18 current is real. A gate run
+    # takes about 35 CPU minutes, so the two in-service runs take the same RTL through d_cosim,
+    # with the plain clock that the d_cosim view needs.
+    rtl = spice.Macro(settings, "system", cells=cells, cosim=True)
+    for job in (up_job, down_job):
+        job["clock"] = spice.clock_source(STOP_S)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        cycle_run = pool.submit(gates.run, **cycle_job)
+        up_run, down_run = pool.submit(rtl.run, **up_job), pool.submit(rtl.run, **down_job)
+        cycle, up, down = cycle_run.result(), up_run.result(), down_run.result()
+
+    # PHASE SEQUENCE
+    for columns in (cycle, up, down):
+        clock.check_phases(columns, settings["vdd18"])
+
+    # FIGURES
+    service = inservice.service_figures(CODE, up, down, settings["vdd18"] / 2)
+    found = cycle_figures(cycle, service["vref"], settings["vdd18"])
+    found["vref_v"] = service["vref"]
+    found["fixed_point_mv"] = service["offset"] * 1e3
+    return found
+
+
+if __name__ == "__main__":
+    spice.run_bench(measurement)

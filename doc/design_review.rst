@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. Each finding below is a case that broke the plan as first written. The table keeps
 the case, how much it mattered, what we changed and the run that shows the change. A second
-reading of the plan added cases 13 to 15.
+reading of the plan added cases 13 to 15. Cases 16 to 23 were measured on the first whole
+macro, and cases 24 to 28 came from a reading of the revised plan with a few single-device
+operating points; the plan was revised for all of them.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +111,85 @@ reading of the plan added cases 13 to 15.
      - S1's NMOS p-well is tied to vcore with its deep n-well on vbat, so both junctions to X are
        reverse biased in hold. The bypass NMOS keeps its p-well on X.
      - in the circuit (skaref_switch); hold at three corners runs with it
+   * - 16
+     - One regular window moves vref by a share s of its distance to X and adds a step c each
+       cycle, so in service vref settles at X_w + c/s over seconds. On the first whole macro
+       that was -4.4 mV at tt and -21.7 mV at ff, 70 C, 2.2 V, while every vref row read the
+       first-cycle value.
+     - breaks vref_trimmed, tc, line and vref_typical in service
+     - A single 4/2 pseudo-resistor (s of 1.5 to 4.8 %, no inner nodes), the window-end order,
+       gate levels from the guard output with a 2 pF reservoir, 3 pF on vpr and a guard with a
+       flat offset. Every vref figure is now the in-service value by the two-run method.
+     - fixed at three corners, 0 and 70 C, 2.2 and 3.2 V: fixed_point_mv +0.25 to +0.38
+       (12 runs); trim, tc, line and system read vref in service
+   * - 17
+     - on, conn and smp fall on one edge, and only conn was delayed (by 12 to 25 ns, as run), so
+       the core collapsed with S1 closed and X dipped.
+     - adds to ripple and to c
+     - Weak pull-up delay stacks: S1 opens 1 to 3.5 us after PR's gate is back, and the core
+       turns off 0.9 to 3.8 us after S1.
+     - order at three corners and four crossings (order_gate_switch, order_switch_core)
+   * - 18
+     - PR's dummy sat on X, so the gate step at the window start put about -0.45 mV on vref.
+     - adds to ripple and to c
+     - Half-size dummies on both sides, and the gate levels from a stiffened guard output so that
+       the dummies switch in step with PR. Wired in phase, the vref-side dummy moved the edge
+       by only 15 uV, so most of the remaining spike has another path.
+     - hold: edge_mv 0.14 to 0.24 at three corners, 0.13 to 0.26 at the crossings (edge_step)
+   * - 19
+     - The hold bench's source stayed up after on fell, so it missed the core's collapse.
+     - hides case 16
+     - The fixed point is measured on the whole macro; the hold bench keeps the droop and edge rows.
+     - fixed
+   * - 20
+     - The untrimmed vref spread with sigma 2.0 % over 29 seeds, and one seed's core had not
+       settled by the end of the first on-phase.
+     - breaks vref_trimmed and trim_yield
+     - See the open items: the contributor table and the spread are still being closed.
+     - trim and settle over 30 seeds (listed as open)
+   * - 21
+     - With the sequencer through d_cosim, i_avg_na lacked its vdd18 current, and its gates missed
+       a counter bit at slow.
+     - avg_current measured short
+     - The system bench runs the gates in transistors with extra time points inside the clock
+       edges.
+     - system at three corners
+   * - 22
+     - en rose on a clock edge, so the synchroniser's outcome depended on the time step.
+     - benches not reproducible
+     - en rises in the middle of a low half of the clock in every whole-macro run.
+     - test_spice (the deck's en edge against the clock)
+   * - 23
+     - The hold bench's operating point failed and ngspice fell back to a transient one.
+     - figures from an unsettled state
+     - Every whole-macro run and the hold and order benches start from all nodes at zero with
+       the rails ramping up while en is low.
+     - hold, fixed (no fallback in their logs)
+   * - 24
+     - The default gmin moved the fixed point from -4.4 to -20 mV.
+     - makes fixed_point wrong by mV
+     - gmin 1e-19 in every run across a hold; 1e-22 gave the same fixed point to 1 uV at tt.
+     - the convergence record in doc/bench_times.md
+   * - 25
+     - 1/s multiplies every error of c, and 30 trim samples at full cycles cost hours of CPU.
+     - fixed_point and vref_trimmed untrustworthy; CI time
+     - reltol 1e-5 against 1e-6 moved the fixed point by 1 uV at tt; s of 1.5 to 4.8 % cuts the
+       gain on errors to 20 to 65. Bench times are recorded.
+     - doc/bench_times.md
+   * - 26
+     - A +4 code step cannot be made from codes 28 to 31.
+     - vref_trimmed unmeasurable there
+     - Steps of k + 2 and k - 2, clamped, with X_w interpolated at k.
+     - test_inservice
+   * - 27
+     - PR's conductance grows with the distance d, so a one-sided step overstates s.
+     - fixed_point passes when it should fail
+     - Symmetric steps.
+     - fixed, test_inservice
+   * - 28
+     - The guard's systematic offset grew from 1.0 to 7.9 mV over 2.2 to 3.2 V at ff, 70 C, which
+       alone made the line regulation in service about 2 mV/V.
+     - breaks line_reg in service
+     - A cascoded guard, and S1's NMOS half at l = 1 so that its leak into the collapsed vcore no
+       longer loads the guard.
+     - guard at three corners and four crossings: offset at most 0.21 mV, change at most 0.16 mV
