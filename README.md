@@ -8,6 +8,54 @@ drives the switch's held side and well to vref, so that the pseudo-resistor sees
 buffer's offset. A 5-bit trim taps the core's output string. The macro runs from a
 lithium-iodine cell (vbat, 2.2 to 3.2 V) over 0 to 70 C, and its sequencer runs from 1.8 V.
 
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vbat | supply | | cell, 2.2 to 3.2 V |
+| vdd18 | supply | | 1.62 to 1.98 V, sequencer and level-shifter inputs |
+| vss | ground | | |
+| clk | input | vdd18 | 50 kHz |
+| en | input | vdd18 | high runs the macro; low turns off everything on vbat and resets the sequencer; must be low while vdd18 ramps |
+| trim4 to trim0 | input | vdd18 | static trim code, 16 is nominal |
+| vref | output | vbat | 1.170 V into a 1 pF MOS gate, no DC load |
+| ready | output | vdd18 | high from the end of the first cycle |
+
+## Key parameters
+
+Every figure is from the schematic (no layout is drawn yet), with junction areas and estimated
+wire loads, from `signoff sim signoff/skaref.toml BENCH` runs of 2026-12-22 unless the row says
+otherwise. Every vref figure is the in-service value, the fixed point X_w + c/s that vref reaches
+over about a second, measured by the two-run method on the whole macro. Corners: tt is 2.8 V,
+27 C; slow is ss, 2.2 V, 0 C; fast is ff, 3.2 V, 70 C.
+
+| parameter | specification | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| average current of vbat and vdd18, nA | at most 260 at tt (stretch 130) | see CI | 81.0 | see CI | system |
+| untrimmed vref in service, V | 1.1583 to 1.1817 at tt | 1.1699 | 1.1694 | 1.1692 | fixed |
+| trimmed vref in service, 30 mismatch samples, V | 1.170 +- 0.004 | 1.1691 to 1.1720 | | | trim (clean-clone CI run) |
+| untrimmed spread over 30 samples | | 0.76 % sigma, codes 11 to 25 | | | trim (clean-clone CI run) |
+| fixed point from the window average, mV | own row -0.5 to +0.5 | +0.24 | +0.28 | +0.26 | fixed |
+| fixed point at 0 and 70 C, 2.2 and 3.2 V, mV | own row -0.5 to +0.5 | +0.26 to +0.33 | +0.26 to +0.38 | +0.25 to +0.31 | fixed |
+| share of the distance tracked in one window, % | | 2.70 | 2.62 | 2.42 | fixed |
+| line regulation in service, mV/V | at most 2 | 0.34 | 0.53 | 0.57 | line |
+| enable to vref within 1 %, ms | at most 1 | see CI | 0.224 | see CI | system |
+| ripple over one cycle, mV | at most 1 | see CI | 0.42 | see CI | system |
+| largest vref step at a window edge, mV | own row 0.3 | 0.20 | 0.14 | 0.24 | hold |
+| PR gate off to S1 open, S1 open to core off, us | own rows 0.5 each | 1.5, 1.6 | 3.2, 3.4 | 1.0, 1.1 | order |
+| guard systematic offset, worst of 2.2 to 3.2 V, mV | own row 0.5 | 0.11 | 0.21 | 0.11 | guard |
+| EA phase margin, deg | at least 50 | 72.3 | 70.6 | 68.8 | loop |
+| core settling at the window start, mV | at most 0.5 | 0.021 | 0.009 | 0.066 | settle |
+
+The fixed, line, hold, order and guard figures come from runs made before the last change to
+the core, bias and EA (the mismatch work), which moved vcore by under 1 mV at the corners; the
+loop and settle figures are from the present core. The ripple, start-up and current at slow come from a system run with the sequencer's gates for
+all three of its runs, on the core as it stood during its mismatch work; "see CI" marks figures
+that only the clean-clone CI run gives (build/signoff/skaref/spec/table.md). The trimmed vref's
+fixed point over the 30 samples spans +0.26 to +0.71 mV (mean +0.32 mV). A clock that stops in an
+on-phase keeps the core on, and the macro then draws 5.85 uA at tt; a clock stopped in hold
+leaves 29 nA (modes). With vdd18 lost the core is off within 17.5 us and the macro draws 0.3 nA.
+
 ## Block diagram
 
 ```
@@ -26,51 +74,6 @@ en  ──►│ skaref_seq ├────────────────�
                 └───────────────┘
 ```
 
-## Pins
-
-| pin | direction | domain | function |
-|---|---|---|---|
-| vbat | supply | | cell, 2.2 to 3.2 V |
-| vdd18 | supply | | 1.62 to 1.98 V, sequencer and level-shifter inputs |
-| vss | ground | | |
-| clk | input | vdd18 | 50 kHz |
-| en | input | vdd18 | high runs the macro; low turns off everything on vbat and resets the sequencer; must be low while vdd18 ramps |
-| trim4 to trim0 | input | vdd18 | static trim code, 16 is nominal |
-| vref | output | vbat | 1.170 V into a 1 pF MOS gate, no DC load |
-| ready | output | vdd18 | high from the end of the first cycle |
-
-## Key parameters
-
-All figures come from the schematic (no layout is drawn yet), with junction areas and estimated
-wire loads, from `signoff sim signoff/skaref.toml BENCH --corner tt,slow,fast` runs of
-2026-12-22. The whole-macro benches (system, trim, tc, line) run the sequencer through d_cosim,
-see "Open items". Corners: tt is 2.8 V, 27 C; slow is ss, 2.2 V, 0 C; fast is ff, 3.2 V, 70 C.
-
-| parameter | specification | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| average current, nA | at most 260 (stretch 130), tt | 74.8 | 65.6 | 75.9 | system |
-| untrimmed vref, V | 1.1583 to 1.1817 at tt, trim reach elsewhere | 1.1690 | 1.1685 | 1.1682 | system |
-| enable to vref within 1 %, ms | at most 1 | 0.095 | 0.154 | 0.088 | system |
-| ripple over one cycle, mV | at most 1 | 0.98 | 0.82 | 1.021 (unmet) | system |
-| droop in hold, mV | at most 1 | 0.066 | 0.047 | 0.083 | system |
-| trimmed vref at the corner, V | 1.170 +- 0.004 | 1.1692 | 1.1698 | 1.1688 | trim |
-| temperature coefficient after trim, ppm/C | at most 60 | 13.8 | 13.8 | 14.3 | tc |
-| line regulation, mV/V | at most 2 | 0.081 | 0.150 | 0.117 | line |
-| EA phase margin, deg | at least 50 | 82.7 | 69.7 | 79.4 | loop |
-| EA crossover, kHz | | 296 | 419 | 221 | loop |
-| core settling at the window start, mV | at most 0.5 | 0.021 | 0.016 | 0.004 | settle |
-| guard phase margin, deg | at least 50 | 98.5 | 100.6 | 96.9 | guard |
-| bias start-up, us | at most 100 | 42.4 | 73.9 | 18.0 | bias |
-| bias current, nA | | 10.4 | 10.5 | 7.6 | bias |
-| share of the distance tracked in one window, % | | 0.49 | 0.46 | 0.36 | hold |
-| regular fixed point from the window average, mV | own budget 0.5 | 3.65 | 2.09 | 0.98 | hold |
-
-The current excludes the sequencer's own vdd18 current, which a run of its gates alone put at
-15 nA at tt. The trimmed vref at the corners is the reading at 27 C and 2.8 V with the corner's
-process. Across 30 fixed mismatch seeds at tt the untrimmed vref spreads from 1.115 to 1.212 V
-(about 1.7 % sigma), and one sample (1.033 V) has a core that has not settled, so two samples fall
-outside the trim's reach. That run is part of `make test`.
-
 ## Use
 
 ```
@@ -88,29 +91,36 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 
 | cell | contents |
 |---|---|
-| skaref_core | Banba core: PMOS mirror 16/16, Q1 and 8 x Q2 (pnp_05v5), R0, R1a, R1b, a 32-tap output string with a 5-level PMOS tap mux whose wells sit on vcore, and 3 pF on vcore |
+| skaref_core | Banba core: PMOS mirror of 16/16 units, Q1 and 8 x Q2 (pnp_05v5), R0, R1a, R1b, a 32-tap output string with a 5-level PMOS tap mux whose wells sit on vcore, and 3 pF on vcore |
 | skaref_ea | two-stage Miller EA, PMOS input pair at VBE, tail from the core mirror with a floor from the bias |
 | skaref_bias | resistor-less self-biased reference of about 10 nA with its start-up, and the core's kick, which holds until the string top shows PNP current |
 | skaref_ls | zero-static-current level shifters; skaref_ls_en falls low without vdd18 and gates the others |
 | skaref_switch | S1 (PMOS in the X well, NMOS half with its p-well on vcore), the half-size dummy, and rel |
-| skaref_hold | pseudo-resistor (4 x 2/2 PMOS), its replica on the guard output, the anti-phase dummy, the bypass and C_hold (10 pF MIM) |
-| skaref_guard | five-transistor OTA with an NMOS pair, about 8 nA |
-| skaref_sh | parent of the shifters, switch, hold stage and guard |
+| skaref_hold | pseudo-resistor (one 4/2 PMOS, about 60 MOhm), its replica on the guard output, half-size anti-phase dummies on X and on vref, the bypass, the guard-output preset, 2 pF on vg, 3 pF on vpr and C_hold (10 pF MIM) |
+| skaref_guard | cascoded OTA with an NMOS pair, about 17 nA with the replica's feed |
+| skaref_sh | parent of the shifters, the window-end delays (S1 about 1 us after PR's gate, the core about 1 us after S1), switch, hold stage and guard |
 | skaref | top level with rtl/skaref_seq.sv synthesised to sky130_fd_sc_hd |
 
+The pseudo-resistor was lowered from about 300 to about 60 MOhm, so that one window moves vref by
+1.5 to 4.8 % of its distance to X instead of 0.4 to 0.5 %. That divides every per-cycle charge
+error by about five, and vref settles in service within a second. The cost is noise: the filter's
+corner moves from about 0.08 Hz to about 0.4 Hz, so more kT/C and core noise falls into 0.1 to
+10 Hz; that figure is a stretch row, to be estimated by the model from .noise.
+
 The block plan, the review of it and the design failures met on the way are in
-doc/design_review.rst and doc/design_notes.md. Bench wall times are in doc/bench_times.md.
+doc/design_review.rst and doc/design_notes.md. The crossing runs are in doc/crossings.md, and the
+bench times and tolerances in doc/bench_times.md.
 
 ## Open items
 
 Everything not met or not built is in `signoff/pending`. In short:
 
-- The ripple at fast is 1.021 mV against 1 mV, from a short dip of vref at the end of the window.
-- The untrimmed spread across mismatch is about 1.7 % sigma against the 1 % budget, and one
-  sample's core does not settle, so the trimmed-vref rows fail for two of 30 samples.
-- The regular fixed point, which vref reaches over seconds, sits 1 to 3.7 mV above the window
-  average because of the window-end pedestal. The locked rows read the first-cycle value.
-- The sequencer's gate netlist in transistors gives a wrong phase sequence at slow with the
-  benches' 20 ns clock edges, so the whole-macro benches take the same RTL through d_cosim, one
-  ngspice session a run.
-- The model, the sequencer's flow, the layout of skaref_sh and the planted faults are not built.
+- With vdd18 lost inside an on-phase, vref moves by 3.8 mV before vdd18 returns, against 1 mV.
+- skaref_sh is not drawn yet, so ripple and droop are judged on the schematic.
+- The crossings of the loop and settle benches on the present core, and the passives against the
+  transistors, are not run.
+- The model, the sequencer's OpenROAD flow, and the layout, model and logic faults are not built.
+
+The whole-macro benches other than the system bench's cycle and the vdd18 loss of the modes
+bench take the sequencer's RTL through d_cosim, one ngspice process a run, because a 10.6 ms run
+with its gates in transistors costs about 35 CPU minutes.

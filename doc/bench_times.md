@@ -1,25 +1,40 @@
-# Bench wall times
+# Bench times and tolerances
 
-Wall times of `signoff sim signoff/skaref.toml BENCH --corner tt,slow,fast` on this machine
-(8 cores), 2026-12-22. The three corners run at once, so a corner's time is about the bench's wall
-time. Other runs shared the machine, so the figures are a measurement with some noise, not a
-timed test. The whole-macro benches take the sequencer through d_cosim.
+## Tolerances of the whole-macro runs
 
-| bench | runs a corner | wall time of three corners | target |
+Every whole-macro run (system, fixed, trim, tc, line, modes) uses reltol 1e-5 and gmin 1e-19 S
+(python/skaref/spice.py, OPTIONS), default abstol and vntol, a time step of at most 1 us, and
+starts from every node at zero with both rails ramping up in 5 us while en is low. The hold and
+order benches use their own options, stated in the decks (hold: reltol 1e-6, gmin 1e-19).
+
+Convergence of the fixed point, the figure that 1/s multiplies most, was checked once at tt,
+code 16, with the hold stage as committed and the guard of the first landing (runs of
+2026-12-22 by a scratch copy of the fixed bench):
+
+| reltol, gmin | track share | pedestal c | fixed point |
 |---|---|---|---|
-| system | one 20.5 ms run | 1 min 22 s | 5 min a corner |
-| trim | two 1.2 ms runs | 17 s | 30 s a 1.2 ms run |
-| trim, 30 mismatch samples at tt | two 1.2 ms runs each | 1 min 7 s | |
-| tc | nine 1.2 ms runs | 1 min 15 s | 30 s a 1.2 ms run |
-| line | four 1.2 ms runs | 37 s | 30 s a 1.2 ms run |
-| hold | 10.7 ms and 0.8 ms of skaref_sh | 2 min 18 s | |
-| settle | five 1.2 ms runs of bias, core, EA and skaref_sh | 49 s | |
-| loop, bias, guard | operating point and AC, or short transients | under 10 s each | |
-| logic | Icarus benches, no corners | under 1 s | |
+| 1e-5, 1e-19 (the benches) | 2.700 % | +6.50 uV | +0.241 mV |
+| 1e-5, 1e-22 | 2.700 % | +6.50 uV | +0.241 mV |
+| 1e-6, 1e-22 | 2.700 % | +6.48 uV | +0.240 mV |
 
-The sequencer's gates in transistors alone took 23 s for 1.2 ms at tt and slow with the benches'
-clock, and 93 s at slow with a point every 1 ns on each clock edge. Over 20.5 ms that would be
-about 7 to 27 minutes, above the 5-minute target for the system bench.
+## Wall times
 
-A whole run of `.ci/run` on a clean clone (package installs, build, tests and `signoff run`)
-took 5 min 2 s of wall time and 25 min of CPU time.
+Wall times of `signoff sim signoff/skaref.toml BENCH` on this machine (8 cores, 2026-12-22),
+with other runs sharing the machine, so they are measurements with some noise and not timed
+tests.
+
+| bench | runs a corner or sample | wall time |
+|---|---|---|
+| fixed | two 10.6 ms runs through d_cosim | 1 min 15 s for tt and fast at once |
+| fixed, 3 corners x 4 supply and temperature ends | 24 runs | about 9 min |
+| line | eight 10.6 ms runs | about 6 min for slow and fast at once |
+| tc | one 1 ms and sixteen 10.6 ms runs | about 6 min at tt |
+| trim | one 1 ms and two 10.6 ms runs | under 2 min a sample |
+| system | one 10.6 ms run with the sequencer's gates, two through d_cosim | 36 min at slow (104 CPU minutes while its in-service runs still used the gates too) |
+| modes | one 2 ms run with the gates, three through d_cosim | 8 min at tt |
+| hold | 10.7 ms and 0.8 ms of skaref_sh | about 2 min |
+| order, guard, bias, loop, settle | short runs | under 1 min each |
+
+The run with the sequencer's gates is slow because the clock carries extra time points inside
+every rising edge (python/skaref/clock.py). A 10.6 ms gate run takes about 35 CPU minutes, against
+about 1.3 for the same run through d_cosim.
