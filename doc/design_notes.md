@@ -175,3 +175,56 @@ Each entry is a design failure that we met on the way, with its cause and the fi
 - Cause: steps below 1e-14 s next to breakpoints.
 - Fix: python/skaref/spice.py keeps the first row of each repeated time and fails if time ever
   runs backwards.
+
+## Guard offset growing with vbat
+
+- Seen: the guard's systematic offset was 1.0, 4.8 and 7.9 mV at vbat 2.2, 2.8 and 3.2 V at
+  ff, 70 C, and the five-transistor guard changed its offset by about 6 mV over 2.2 to 3.2 V at
+  every corner (guard bench).
+- Cause: the load's diode node sits at vbat less a VSG while the output sits at vref, so the pair
+  and the load worked at drain voltages that differ by an amount that grows with vbat.
+- Fix: a self-cascode on each input device, and PMOS cascodes on the load and on the replica
+  feed, biased from each other's diode nodes, so no bias branch is added. The offset is now at
+  most 0.21 mV and changes by at most 0.16 mV over 2.2 to 3.2 V at the corners and crossings.
+- On the way: self-cascodes alone still left 0.5 to 0.7 mV of change, because the load devices
+  sat at 0.1 V where their output conductance is high. Cascodes with their wells on their own
+  sources made a 90 kHz ring in a power-up run through the gate-to-well capacitance between the
+  two cross-biased gates, so the wells went to vbat. A feed cascode gated from the output kept a
+  cold output off, and at ss, 0 C the output stalled near 0.57 V for 1 ms, so its gate went to
+  the input.
+
+## S1's NMOS half leaking into the collapsed core
+
+- Seen: with the new guard, the offset at ff, 70 C, 2.2 V was still -1.04 mV in the guard bench.
+- Cause: in hold S1's NMOS half sits at VGS = 0 with 1.17 V from X to vcore, which has collapsed
+  to 0 V. At l = 0.5 it leaked about 56 pA at ff, 70 C, and the guard supplied it through rel.
+- Fix: l = 1, which brought that offset to -0.18 mV.
+
+## 2 pF on the guard output and the first cycle
+
+- Seen: with the 2 pF reservoir on vg, the guard was still 90 to 125 mV below vref at the end
+  of the first cycle, and X was pulled down by that much when rel closed.
+- Cause: the guard slews the 2 pF with its tail current only.
+- Fix: a preset switch (PMOS in the X well with an NMOS half) joins vg to X while byp is high,
+  so the core charges the reservoir in the first cycle.
+
+## Bias current under mismatch
+
+- Seen: the bias branch current spread 26 % (sigma over 30 samples), and the core's start
+  current from 0.19 to 1.24 uA; the strongest samples overshot, collapsed and kicked again in a
+  100 kHz relaxation, which is how one sample's core had not settled by the end of the first
+  on-phase.
+- Cause: the beta multiplier leaves about 30 mV across its triode stack, so the threshold
+  mismatch of its 1/8 mirror units moves the current strongly, and the kick's 0.42/1 mirror
+  devices spread the start current further.
+- Fix: 2.9/8 units in the bias mirror (16 %), long kick mirror devices, and a cut-off that opens
+  the start's source as soon as the sensor lets go. Every one of 30 samples now settles within
+  0.3 mV at the window start.
+
+## vref moved while vdd18 is lost
+
+- Seen: with vdd18 lost inside an on-phase, vref moved by 3.8 mV (5.4 mV before the guard preset
+  and the new guard) in the 500 us until vdd18 returned, at tt (modes bench).
+- Cause: not isolated. With en_h low the bias and the guard stop, and vref moves while the
+  guard's input pair and the PR gate node collapse.
+- Fix: none yet; the row is open.
