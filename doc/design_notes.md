@@ -219,7 +219,7 @@ Each entry is a design failure that we met on the way, with its cause and the fi
   devices spread the start current further.
 - Fix: 2.9/8 units in the bias mirror (16 %), long kick mirror devices, and a cut-off that opens
   the start's source as soon as the sensor lets go. Every one of 30 samples now settles within
-  0.3 mV at the window start.
+  0.15 mV at the window start (settle bench over 30 seeds at tt).
 
 ## vref moved while vdd18 is lost
 
