@@ -8,20 +8,17 @@ XMONP on_l on_h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.
 XMONN on_l on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * NMOS MIRROR
-* 2.9/8 devices, about 2.8 nA a branch at tt. The beta multiplier leaves only about 30 mV across the
-* triode stack, so a threshold mismatch moves the current strongly: with 1/8 units the branch
-* current spread 26 % (sigma over 30 samples), with 2.9/8 in the same model bin 16 %
-XMNB nm nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-XMNA pbias nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-XMNC gr nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
+* unit 1/8 devices, about 2.6 nA a branch at tt
+XMNB nm nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNA pbias nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNC gr nm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * BETA MULTIPLIER
 * MPB is two units in parallel beside MPA, which leaves about 30 mV across the triode stack; one wider
-* device would sit in another model bin, and its threshold step upsets the ratio. Every pbias copy
-* is a 2.9/8 unit like MPA
-XMPA pbias pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-XMPB1 nm pbias sb vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-XMPB2 nm pbias sb vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
+* device would sit in another model bin, and its threshold step upsets the ratio
+XMPA pbias pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPB1 nm pbias sb vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPB2 nm pbias sb vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * TRIODE STACK
 * 8 units of 0.42/20 in series stand in for a resistor of about 12 MOhm
@@ -38,8 +35,8 @@ XMGA gm gm vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.5
 XMGB gr gr gm vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * OUTPUT
-XMPO nbias pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-* unit sink diode, so every w=1 l=8 sink on nbias copies the branch current (XMPO is a 2.9/8 copy of MPA)
+XMPO nbias pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* unit sink diode, so every w=1 l=8 sink on nbias copies the branch current
 XMNO nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * estimated wiring on nbias to the guard, the replica and the leaker: 20 fF
 XCWNB nbias vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -54,17 +51,17 @@ XMOFFO nbias en_l vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.
 * lifts the NMOS mirror until a copy of the branch current has charged stb to vbat
 XCST stb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMSTR stb en_l vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMSTC stb pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
+XMSTC stb pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMSUE sue en_l vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * 0.42/8 limits the injection to a few uA
 XMSU nm stb sue vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * KICK SENSOR
-* four units, about 11 nA of reference while on_h is high
-XMKR1 kr pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-XMKR2 kr pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-XMKR3 kr pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-XMKR4 kr pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
+* four units, about 10 nA of reference while on_h is high
+XMKR1 kr pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMKR2 kr pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMKR3 kr pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMKR4 kr pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMKRS k on_l kr vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * 0.42/80 on vcore takes the whole reference at 0.82 to 1.07 V over the corners, above VBE and
 * below the settled vcore; the remainder flows into the kick mirror
@@ -80,24 +77,10 @@ XMKOFF k on_l vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 
 * Two outputs while the sensor sees no PNP current: kick sinks from the mirror gate line and start
 * sources into the EA's first-stage output. start keeps the EA's second stage on through the kick,
 * so the mirror cannot collapse when the kick lets go.
-* The mirror devices are long and in one bin each, because start sets how fast the core comes up
-* and how far it overshoots: with 0.42/1 devices it spread from 0.19 to 1.24 uA over 30 samples, and
-* the strongest samples overshot, collapsed and kicked again in a 100 kHz relaxation.
-XMK kick k kk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=5 as=0.609 ad=0.609 ps=4.78 pd=4.78
-XMKM kd k kk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2.5 as=0.609 ad=0.609 ps=4.78 pd=4.78
-XMKP kd kd vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* three 6/8 units give six times the diode's current, about 1.5 uA at tt
-XMKQ1 start kd ksq vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMKQ2 start kd ksq vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMKQ3 start kd ksq vbat sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMK kick k kk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMKM kd k kk1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMKP kd kd vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMKQ start kd vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMKO kk1 on_h kk2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMKE kk2 en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* START CUT-OFF
-* kd's diode discharges its gate charge with a 1/t tail once the sensor lets go, so a few nA of
-* start would still reach n1 tens of us later and move vcore by tenths of a mV. kb follows k
-* inverted and opens the start's source as soon as k falls.
-XMKI kb k vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMKIP kb pbias vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=2.9 l=8 as=0.841 ad=0.841 ps=6.38 pd=6.38
-XMKQS ksq kb vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends skaref_bias

@@ -3,69 +3,39 @@
 + t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l
 
 * MIRROR
-* M1 to M3 are each two series pairs of 16/16 units in parallel: W/L 1 keeps Vov near 0.25 V for
-* the EA tail's headroom at 2.2 V, and 1024 um2 a branch halves the branch mismatch that dominated
-* the untrimmed spread. Every unit is 16/16, so M4 and M5 sit in the same model bin
-XM1A1 m1a pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM1A2 va pg m1a vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM1B1 m1b pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM1B2 va pg m1b vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM2A1 m2a pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM2A2 vb pg m2a vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM2B1 m2b pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM2B2 vb pg m2b vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM3A1 m3a pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM3A2 top pg m3a vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM3B1 m3b pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM3B2 top pg m3b vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* W/L 16/16: 256 um2 keeps the branch mismatch near 0.25 %, Vov about 0.25 V leaves the EA tail headroom at 2.2 V
+XM1 va pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM2 vb pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM3 top pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM4 tail pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* full unit: the EA second stage sinks 1 uA through it, which keeps the pg pole above the crossover
-XM5 pg pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* half-size diode: the EA second stage sinks 0.5 uA through it and sets pg
+XM5 pg pg vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * POWER GATE
 XMOFF pg on_h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * BIPOLARS
-* Q1 in the middle of a 5 x 5 array of 24 separate Q2 devices, each with its own mismatch draw.
-* The ratio of 24 gives ln(24) = 3.18 in the PTAT term, so the EA offset reaches vcore with a
-* gain of about 8 instead of 12 at a ratio of 8
+* Q2 is eight separate devices so that each carries its own mismatch draw
 XQ1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_1 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_2 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_3 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_4 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_5 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_6 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_7 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_8 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_9 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_10 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_11 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_12 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_13 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_14 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_15 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_16 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_17 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_18 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_19 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_20 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_21 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_22 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_23 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2_24 vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2A vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2B vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2C vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2D vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2E vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2F vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2G vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2H vss vss q2e sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * RESISTORS
-* R0 sets the PTAT half of the branch current, 0.5 uA from VT ln 24; l = 512 puts vcore at 0 C and
-* 70 C level at tt
-XR0 vb q2e vss sky130_fd_pr__res_high_po w=1 l=512
-* R1a and R1b carry VBE/R1
+* R0 sets the PTAT half of the branch current, 0.5 uA from VT ln 8
+XR0 vb q2e vss sky130_fd_pr__res_high_po w=1 l=333
+* R1a and R1b carry VBE/R1; l = 3570 (R1/R0 = 10.7) was set for the least bow from 0 to 70 C at tt
 XR1A va vss vss sky130_fd_pr__res_high_po w=1 l=3570
 XR1B vb vss vss sky130_fd_pr__res_high_po w=1 l=3570
 
 * OUTPUT STRING
-* base up to tap 0 is 96 % of the mid-code resistance (1.099 MOhm puts tap 16 at 1.170 V at tt)
-XRB tp0 vss vss sky130_fd_pr__res_high_po w=1 l=3252
+* base up to tap 0 is 96 % of the mid-code resistance (1.104 MOhm puts tap 16 at 1.170 V at tt)
+XRB tp0 vss vss sky130_fd_pr__res_high_po w=1 l=3259
 * 31 equal steps of 0.25 % of the mid-code resistance
 XRS1 tp1 tp0 vss sky130_fd_pr__res_high_po w=1 l=7.33
 XRS2 tp2 tp1 vss sky130_fd_pr__res_high_po w=1 l=7.33
@@ -136,9 +106,10 @@ XU4_0 m4_0 m4_1 vcore t4_h t4_l vcore skaref_core_sel
 * HOLD-OVER CAPACITANCE
 * 3 pF slows the collapse of vcore after on falls and absorbs the kick of S1
 XCV vcore vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-* estimated wiring: 40 fF on the mirror gates
+* estimated wiring: 40 fF on the mirror gates across five devices
 XCWPG pg vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
+.param l_r1=3650 l_base=3287 l_step=7.4
 .ends skaref_core
 
 * one level of the tap mux

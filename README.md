@@ -33,8 +33,8 @@ over about a second, measured by the two-run method on the whole macro. Corners:
 |---|---|---|---|---|---|
 | average current of vbat and vdd18, nA | at most 260 at tt (stretch 130) | see CI | 81.0 | see CI | system |
 | untrimmed vref in service, V | 1.1583 to 1.1817 at tt | 1.1699 | 1.1694 | 1.1692 | fixed |
-| trimmed vref in service, 30 mismatch samples, V | 1.170 +- 0.004 | 1.1691 to 1.1720 | | | trim (clean-clone CI run) |
-| untrimmed spread over 30 samples | | 0.76 % sigma, codes 11 to 25 | | | trim (clean-clone CI run) |
+| trimmed vref in service at the corner, V | 1.170 +- 0.004 | 1.1700 | | | trim, no mismatch |
+| untrimmed spread over 30 samples | sigma at most 0.9 % (budget) | 2.0 % sigma, 2 of 30 out of the trim's reach (unmet) | | | first landing's trim run |
 | fixed point from the window average, mV | own row -0.5 to +0.5 | +0.24 | +0.28 | +0.26 | fixed |
 | fixed point at 0 and 70 C, 2.2 and 3.2 V, mV | own row -0.5 to +0.5 | +0.26 to +0.33 | +0.26 to +0.38 | +0.25 to +0.31 | fixed |
 | share of the distance tracked in one window, % | | 2.70 | 2.62 | 2.42 | fixed |
@@ -44,15 +44,15 @@ over about a second, measured by the two-run method on the whole macro. Corners:
 | largest vref step at a window edge, mV | own row 0.3 | 0.20 | 0.14 | 0.24 | hold |
 | PR gate off to S1 open, S1 open to core off, us | own rows 0.5 each | 1.5, 1.6 | 3.2, 3.4 | 1.0, 1.1 | order |
 | guard systematic offset, worst of 2.2 to 3.2 V, mV | own row 0.5 | 0.11 | 0.21 | 0.11 | guard |
-| EA phase margin, deg | at least 50 | 72.3 | 70.6 | 68.8 | loop |
-| core settling at the window start, mV | at most 0.5 | 0.021 | 0.009 | 0.066 | settle |
+| temperature coefficient after trim, in service, ppm/C | at most 60 | 11.5 | | | tc |
+| EA phase margin, deg | at least 50 | 82.7 | 69.7 | 79.4 | loop (first landing, same core) |
+| core settling at the window start, mV | at most 0.5 | 0.021 | 0.016 | 0.004 | settle (first landing, same core) |
 
-The fixed, line, hold, order and guard figures come from runs made before the last change to
-the core, bias and EA (the mismatch work), which moved vcore by under 1 mV at the corners; the
-loop and settle figures are from the present core. The ripple, start-up and current at slow come from a system run with the sequencer's gates for
-all three of its runs, on the core as it stood during its mismatch work; "see CI" marks figures
-that only the clean-clone CI run gives (build/signoff/skaref/spec/table.md). The trimmed vref's
-fixed point over the 30 samples spans +0.26 to +0.71 mV (mean +0.32 mV). A clock that stops in an
+The ripple, start-up and current at slow come from a system run with the sequencer's gates for
+all three of its runs; "see CI" marks figures that only the CI run gives
+(build/signoff/skaref/spec/table.md). A larger core, EA and bias that brought the untrimmed spread
+to 0.76 % was tried and set aside, because it broke the whole macro at ss, 0 C with vbat 2.8 and
+3.2 V (doc/spread.md, with the table of contributors to the spread). A clock that stops in an
 on-phase keeps the core on, and the macro then draws 5.85 uA at tt; a clock stopped in hold
 leaves 29 nA (modes). With vdd18 lost the core is off within 17.5 us and the macro draws 0.3 nA.
 
@@ -115,6 +115,8 @@ bench times and tolerances in doc/bench_times.md.
 
 Everything not met or not built is in `signoff/pending`. In short:
 
+- The untrimmed spread is 2.0 % sigma against the 0.9 % budget, and one mismatch sample's core
+  relaxes instead of settling, so the trimmed-vref rows and the settling row over 30 samples fail.
 - With vdd18 lost inside an on-phase, vref moves by 3.8 mV before vdd18 returns, against 1 mV.
 - skaref_sh is not drawn yet, so ripple and droop are judged on the schematic.
 - The crossings of the loop and settle benches on the present core, and the passives against the

@@ -217,9 +217,11 @@ Each entry is a design failure that we met on the way, with its cause and the fi
 - Cause: the beta multiplier leaves about 30 mV across its triode stack, so the threshold
   mismatch of its 1/8 mirror units moves the current strongly, and the kick's 0.42/1 mirror
   devices spread the start current further.
-- Fix: 2.9/8 units in the bias mirror (16 %), long kick mirror devices, and a cut-off that opens
-  the start's source as soon as the sensor lets go. Every one of 30 samples now settles within
-  0.15 mV at the window start (settle bench over 30 seeds at tt).
+- Attempted fix: 2.9/8 units in the bias mirror (16 %), long kick mirror devices, and a cut-off
+  that opens the start's source as soon as the sensor lets go. With them every one of 30 samples
+  settled within 0.15 mV at the window start (settle bench over 30 seeds at tt). They came with
+  the larger core and EA of doc/spread.md, which broke the whole macro at ss, 0 C with vbat 2.8
+  and 3.2 V, and were set aside with it, so the row stays open.
 
 ## vref moved while vdd18 is lost
 
