@@ -53,8 +53,9 @@ all three of its runs; "see CI" marks figures that only the CI run gives
 (build/signoff/skaref/spec/table.md). A larger core, EA and bias that brought the untrimmed spread
 to 0.76 % was tried and set aside, because it broke the whole macro at ss, 0 C with vbat 2.8 and
 3.2 V (doc/spread.md, with the table of contributors to the spread). A clock that stops in an
-on-phase keeps the core on, and the macro then draws 5.85 uA at tt; a clock stopped in hold
-leaves 29 nA (modes). With vdd18 lost the core is off within 17.5 us and the macro draws 0.3 nA.
+on-phase keeps the core on, and the macro then draws 4.9 uA at tt; a clock stopped in hold
+leaves 30 nA (modes). With vdd18 lost the core is off within 14 us at tt (35 us at slow) and the
+macro draws 0.2 nA.
 
 ## Block diagram
 
@@ -117,7 +118,8 @@ Everything not met or not built is in `signoff/pending`. In short:
 
 - The untrimmed spread is 2.0 % sigma against the 0.9 % budget, and one mismatch sample's core
   relaxes instead of settling, so the trimmed-vref rows and the settling row over 30 samples fail.
-- With vdd18 lost inside an on-phase, vref moves by 3.8 mV before vdd18 returns, against 1 mV.
+- With vdd18 lost inside an on-phase, vref moves by 3.3 to 5.5 mV before vdd18 returns, against
+  1 mV, and the modes bench's restart check reads its reference before vref has settled at slow.
 - skaref_sh is not drawn yet, so ripple and droop are judged on the schematic.
 - The crossings of the loop and settle benches on the present core, and the passives against the
   transistors, are not run.
