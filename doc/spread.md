@@ -10,10 +10,24 @@ brought it to 0.64 %, and the start-up failure and its fix.
 These changes are a recorded attempt, not the committed design. The cells as committed are those
 of the first landing's core, EA and bias ("first landing" below). With the changes in place, the
 whole-macro line bench at ss, 0 C gave a wrong cycle at vbat 2.8 and 3.2 V (the first-cycle vref
-read 1.2075 V at 3.2 V, and vref moved 39 to 66 mV in one regular cycle), and the guard bench's
-operating point at those supplies landed 0.58 V off; the fixed point at 70 C and 2.2 V rose from
-0.31 to 0.38 mV to 0.50 to 0.55 mV. The cause was not found before the changes were set aside,
-so they come back with that failure to be found.
+read 1.2075 V at 3.2 V), the guard bench's operating point at those supplies landed 0.58 V off,
+and the fixed point at 70 C and 2.2 V rose from 0.31 to 0.38 mV to 0.50 to 0.55 mV. The first two
+have since been traced (schematic, ss, 0 C, single runs):
+
+- The wrong cycle comes from the third start unit. In the macro's first cycle the core overshot,
+  fell back into the resistor-only state and stayed there with the kick half on, so the start
+  current that was still flowing balanced the EA at vb 25 mV above va. The new core and EA with
+  the old bias came up, and so did the old core and EA with the new bias. With two start units
+  (about 1 uA at tt) the first-cycle run at 2.8 and 3.2 V put vcore at 1.171 V by 0.3 ms. That
+  version was not run through the line, settle or trim benches; in the scratch runs of bias, core
+  and EA over 30 seeds it settled within 0.11 mV at tt and fast, and three seeds at slow settled
+  to 0.6 to 1.0 mV only.
+- The guard bench starts its operating point from node sets written for the old bias. The new
+  bias's kick nodes (k, kb, kd, ksq, kr) have none, and the operating point lands on the guard's
+  other solution near 0.58 V. With those node sets added, the offsets at 2.2, 2.8 and 3.2 V are
+  0.054, 0.154 and 0.212 mV, as with the old bias, and a power-up transient of the same circuit
+  settles vg at 1.170 V at all three supplies.
+- The rise of the fixed point at 70 C and 2.2 V was not looked into.
 
 All figures below are from the schematic at tt (2.8 V, 27 C) unless a corner is named, with the
 kit's mismatch models. No layout exists yet.
@@ -150,7 +164,14 @@ window start, 80 us after on; settle_offset_mv the worst of the EA offset runs):
 | 29 | 1.1987 | 0.121 | 1.1790 | 13 | 0.051 | 0.139 |
 | 30 | 1.1626 | 0.002 | 1.1913 | 9 | 0.110 | 0.213 |
 
-The codes run from 9 to 20, and vcore from 1.1590 to 1.1913 V with a mean of 1.1708 V. The
+The codes run from 9 to 20, and vcore from 1.1590 to 1.1913 V with a mean of 1.1708 V.
+
+The whole macro's trim bench over its own 30 samples at tt (`signoff sim signoff/skaref.toml trim
+--corner tt --samples 30`, sequencer through d_cosim) read the untrimmed first-cycle vref with a
+sigma of 0.75 %, from 1.1444 to 1.1836 V. Its codes run from 11 to 25, and every trimmed vref lies
+between 1.1690 and 1.1727 V, so all 30 samples are within 1.170 V +- 4 mV. Its samples are other
+draws again: the macro's netlist places the devices in another order. Sample 14 of that run was
+stopped from outside the bench and was run again by hand with the same header, seed and netlist. The
 samples of the two tables are different draws, because the new cells have other devices in
 another order. The lowest DC value of the offset runs is 1.1319 V (sample 24).
 
