@@ -6,7 +6,7 @@ SEQ := build/seq
 SEQ_NETLIST := $(SEQ)/skaref_seq.spice
 CORNER ?= tt
 
-.PHONY: all system netlist pytest logic signoff test bench clean
+.PHONY: all system netlist pytest logic signoff test bench layout layout_png clean
 
 all: system
 
@@ -30,11 +30,25 @@ $(COSIM)/skaref_seq_cosim.spice: $(COSIM)/skaref_seq_cosim.vvp python/skaref/cos
 netlist: $(SEQ_NETLIST) $(COSIM)/skaref_seq_cosim.spice
 
 # MAIN JOB
-system: netlist
+system: netlist layout
 	signoff sim signoff/skaref.toml system --corner $(CORNER)
 
-bench: netlist
+bench: netlist layout
 	signoff sim signoff/skaref.toml $(BENCH) --corner $(CORNER)
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/skaref_sh.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/skaref_sh.gds
+
+# the layout plot of the documents, from the built GDS, with a Python that has the klayout module
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/skaref_sh.gds doc/skaref_sh_layout.png
 
 # TESTS
 pytest: netlist
@@ -43,7 +57,7 @@ pytest: netlist
 logic:
 	bash benches/logic.sh
 
-signoff: netlist
+signoff: netlist layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/skaref.toml

@@ -28,6 +28,9 @@ XSE vbat nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 
 * Gear integration: trapezoidal ringing on the supply current is of the order of the bias itself
 .option method=gear
 
+* The drawn skaref_sh is extracted flat, so the en shifter inside it comes from its schematic here.
+.include cells/skaref_ls.spice
+
 .control
 set num_threads=1
 save i(vsense) v(nbias)

@@ -52,6 +52,11 @@ Iinj 0 j dc 0 ac 0
 * 1e-19 and 1e-22 agree.
 .option gmin=1e-19
 
+* The drawn skaref_sh is extracted flat, so the blocks inside it come from their schematics here.
+.include cells/skaref_switch.spice
+.include cells/skaref_hold.spice
+.include cells/skaref_guard.spice
+
 .control
 set num_threads=1
 

@@ -44,15 +44,18 @@ Rt0 low_s trim0 1k
 Vhigh high_s 0 {vdd18}
 Rt4 high_s trim4 1k
 
-XBIAS vbat vss en_h on_h vcore nbias pbias start kick skaref_bias
+XBIAS vbat vss bias_h on_h vcore nbias pbias start kick skaref_bias
 XMSTART start start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * the kick's drain sees a mirror gate line near vbat - 1.3 V
 XMKICK kick kick vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XSH vcore vref nbias en on conn smp byp trim4 trim3 trim2 trim1 trim0
-+ en_h on_h on_l t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l vbat vdd18 vss skaref_sh
++ en_h bias_h on_h on_l t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l vbat vdd18 vss skaref_sh
 * 1 pF MOS gate on vref
 XMLOAD vss vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
+* The bias is the bench's source of nbias and no part of the drawn block. Where a configuration
+* lists it as a cell, the netlist defines it first and this copy is ignored.
+.include cells/skaref_bias.spice
 .include cells/skaref_sh.spice
 
 * A droop of a few uV over 10 ms needs tight tolerances, and a gmin far below 1 fA/V.

@@ -11,10 +11,12 @@ from skaref import clock, measure, spice  # noqa: E402
 # Every case begins with the stretched first cycle (on from 50 to 550 us, sample window from 50 to
 # 530 us), which is an on-phase and a sample window at once. Edges of en and of the clock fall
 # in the middle of a low half of the clock.
-LOSS_S = 300e-6        # vdd18 collapses, en falls, the clock stops
-RETURN_S = 800e-6      # vdd18 ramps back with en low
-RESTART_S = 1005e-6    # en rises again
-STOP_S = 2.0e-3
+# The loss comes late in the first on-phase, where vref has settled at every corner, so that the
+# restart is compared against a settled value.
+LOSS_S = 440e-6        # vdd18 collapses, en falls, the clock stops
+RETURN_S = 940e-6      # vdd18 ramps back with en low
+RESTART_S = 1145e-6    # en rises again
+STOP_S = 2.14e-3
 HOLD_STOP_S = 700e-6   # the clock stops in the first hold
 EDGE_S = 20e-9
 OFF_A = 100e-9         # the core counts as off below this vbat current
@@ -31,9 +33,13 @@ def cases(stop_s=STOP_S):
                    (RESTART_S, 0), (RESTART_S + EDGE_S, "{vdd18}"))
     supply_loss = pwl((0, 0), (spice.RAMP_S, "{vdd18}"), (LOSS_S, "{vdd18}"),
                       (LOSS_S + 10e-6, 0), (RETURN_S, 0), (RETURN_S + 5e-6, "{vdd18}"))
+    # en comes from the vdd18 domain, so it falls with the rail and is held low until the restart
+    en_lost = pwl((0, 0), (spice.EN_RISE_S, 0), (spice.EN_RISE_S + EDGE_S, "{vdd18}"),
+                  (LOSS_S, "{vdd18}"), (LOSS_S + 10e-6, 0),
+                  (RESTART_S, 0), (RESTART_S + EDGE_S, "{vdd18}"))
     running = clock.clock_source(stop_s)
     return [
-        dict(name="supply_loss", saves=SAVES, stop_s=stop_s, clock=running, en=en_pulse,
+        dict(name="supply_loss", saves=SAVES, stop_s=stop_s, clock=running, en=en_lost,
              vdd18=supply_loss),
         dict(name="en_drop", saves=SAVES, stop_s=stop_s, en=en_pulse, clock_stop_s=None),
         dict(name="clock_on", saves=SAVES, stop_s=RETURN_S, clock_stop_s=LOSS_S),

@@ -32,11 +32,11 @@ Vsrc src 0 1.17
 XRTAP src vcore vss sky130_fd_pr__res_high_po w=1 l=3690
 XCCORE vcore vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
-XBIAS vbat vss en_h on_h vcore nbias pbias start kick skaref_bias
+XBIAS vbat vss bias_h on_h vcore nbias pbias start kick skaref_bias
 XMSTART start start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMKICK kick kick vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XSH vcore vref nbias en on conn smp byp trim4 trim3 trim2 trim1 trim0
-+ en_h on_h on_l t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l vbat vdd18 vss skaref_sh
++ en_h bias_h on_h on_l t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l vbat vdd18 vss skaref_sh
 * 1 pF MOS gate on vref
 XMLOAD vss vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
 

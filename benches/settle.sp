@@ -27,12 +27,12 @@ Rt0 low_s trim0 1k
 Vhigh high_s 0 {vdd18}
 Rt4 high_s trim4 1k
 
-XBIAS vbat vss en_h on_h top nbias pbias start pg skaref_bias
+XBIAS vbat vss bias_h on_h top nbias pbias start pg skaref_bias
 XCORE vbat vss on_h pg tail va vb vcore top t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l skaref_core
 Vos va_offset va {vos}
 XEA vbat vss va_offset vb tail pbias pg on_l start skaref_ea
 XSH vcore vref nbias en on conn smp byp trim4 trim3 trim2 trim1 trim0
-+ en_h on_h on_l t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l vbat vdd18 vss skaref_sh
++ en_h bias_h on_h on_l t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l vbat vdd18 vss skaref_sh
 * 1 pF MOS gate on vref
 XMLOAD vss vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 as=5.8 ad=5.8 ps=40.58 pd=40.58
 

@@ -2,10 +2,11 @@
 .subckt skaref_hold x vref vg smp_h smp_l byp_h byp_l nbias vbat vss
 
 * PSEUDO-RESISTOR
-* one 4/2 device, 1/3 of the replica's W/L: about 60 MOhm at 2 nA, so one window moves vref by
-* about 3 % of its distance to X. A single device has no inner nodes to store charge from the
-* gate edges and release it into vref through the hold.
-XMPR x prg vref x sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* one 6/2 device, half the replica's W/L: about 40 MOhm at 2 nA, so one window moves vref by 2 to
+* 6 % of its distance to X. At 4/2 the share fell to 1.4 % at 70 C and 2.2 V and the fixed point
+* reached 0.67 mV on the extracted block. A single device has no inner nodes to store charge from
+* the gate edges and release it into vref through the hold.
+XMPR x prg vref x sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * PR GATE SWITCHES
 * In the window the gate takes vpr, otherwise it sits on the guard output, so VSG is zero in hold.
@@ -36,8 +37,8 @@ XCPR vpr vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 * Half of PR on each side, gates opposite to prg, so each side gets back the charge that PR's
 * gate edges take from it. The vref side's share of the edge spike is small: wired in phase
 * instead, it moved the largest vref excursion at a window edge by 15 uV at tt.
-XMPDX x prd x x sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPDR vref prd vref x sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPDX x prd x x sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMPDR vref prd vref x sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMDS prd smp_l vpr vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMDH prd smp_l vg vg sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
@@ -62,6 +63,4 @@ XMPVN x byp_h vg x sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.5
 * HOLD CAPACITOR
 * 10 pF, top plate on vref
 XCH vref vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-* estimated wiring on vref: 20 fF
-XCWR vref vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 .ends skaref_hold

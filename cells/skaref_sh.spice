@@ -1,6 +1,6 @@
 * Sample-and-hold core: level shifters, sampling switch, hold stage and guard
 .subckt skaref_sh vcore vref nbias en on conn smp byp trim4 trim3 trim2 trim1 trim0
-+ en_h on_h on_l t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l vbat vdd18 vss
++ en_h bias_h on_h on_l t4_h t4_l t3_h t3_l t2_h t2_l t1_h t1_l t0_h t0_l vbat vdd18 vss
 
 * LEVEL SHIFTERS
 XLSEN en en_h en_l nbias vdd18 vbat vss skaref_ls_en
@@ -8,11 +8,13 @@ XLSON on on_hs on_ls en_h vdd18 vbat vss skaref_ls
 XLSCN conn conn_hs conn_ls en_h vdd18 vbat vss skaref_ls
 XLSSM smp smp_h smp_l en_h vdd18 vbat vss skaref_ls
 XLSBY byp byp_h byp_l en_h vdd18 vbat vss skaref_ls
-XLST4 trim4 t4_h t4_l en_h vdd18 vbat vss skaref_ls
-XLST3 trim3 t3_h t3_l en_h vdd18 vbat vss skaref_ls
-XLST2 trim2 t2_h t2_l en_h vdd18 vbat vss skaref_ls
-XLST1 trim1 t1_h t1_l en_h vdd18 vbat vss skaref_ls
-XLST0 trim0 t0_h t0_l en_h vdd18 vbat vss skaref_ls
+* The trim shifters are never forced, so the tap code holds through a vdd18 loss while S1 is
+* still closed. Unforced, they keep their state once the inputs fall with vdd18.
+XLST4 trim4 t4_h t4_l vbat vdd18 vbat vss skaref_ls
+XLST3 trim3 t3_h t3_l vbat vdd18 vbat vss skaref_ls
+XLST2 trim2 t2_h t2_l vbat vdd18 vbat vss skaref_ls
+XLST1 trim1 t1_h t1_l vbat vdd18 vbat vss skaref_ls
+XLST0 trim0 t0_h t0_l vbat vdd18 vbat vss skaref_ls
 
 * WINDOW-END ORDER
 * on, conn and smp fall on one clock edge. PR's gate returns at once, S1 opens and rel closes
@@ -38,6 +40,20 @@ XMO2P on_h on_dly vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.
 XMO2N on_h on_dly vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMO3P on_l on_h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMO3N on_l on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* BIAS ENABLE
+* The bias, and with it the guard and the replica, stops only when en is low with vdd18 present.
+* A loss of vdd18 takes en and en_d down with the rail, both pull-downs stay off and the latch keeps
+* its state, so vref stays guarded as in a hold while en_h holds the core and the phases off.
+* Without it the guard's input pair gave up its gate charge to vref as its tail rose, and vref
+* moved by 3 to 5 mV in 500 us.
+XMEDP en_d en vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMEDN en_d en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* 0.42/4 keepers, as in the shifters' latches, several times weaker than the 1/0.5 pull-downs
+XMBEP bias_h bias_l vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMBEQ bias_l bias_h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMBES bias_l en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMBER bias_h en_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * SWITCH, HOLD, GUARD
 XSW vcore x vg conn_h conn_l byp_h vbat vss skaref_switch

@@ -19,6 +19,4 @@ XMS1D x conn_h x x sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.5
 * joins the guard output to X while conn is low
 XMREL x conn_h vg x sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* estimated wiring on X: 30 fF
-XCWX x vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 .ends skaref_switch

@@ -53,8 +53,9 @@ operating points; the plan was revised for all of them.
      - If vdd18 collapses with on high, zero-current shifters keep the core on at 6 uA.
      - breaks function
      - The en shifter falls low without vdd18 through a bias-limited leaker and gates every
-       other shifted phase.
-     - modes (not built yet, listed as pending); the en shifter's fall without vdd18 was run once at each corner (14 to 19 us)
+       other shifted phase except the static trim bits. The bias and the guard stay on through
+       the loss (latch bias_h), so vref stays guarded.
+     - modes: lost_off_us and lost_held_mv at the three corners (rows modes_core_off and modes_vref_held)
    * - 7
      - vbat 3.2 V with vdd18 1.62 V at ss and 0 C needs a pull-down about ten times the PMOS,
        more than the locked corners need.

@@ -187,6 +187,15 @@ def test_runs_at_once_keep_the_draw(tmp_path):
     assert abs(readings[3] - readings[4]) > 1e-5
 
 
+@pytest.mark.parametrize("line, benign", [
+    ("Error: time reversal (0.000550012812->0.0005500120013) in Icarus Shim VPI!", True),
+    ("Error: time reversal (0.00055002->0.00055) in Icarus Shim VPI!", False),
+    ("Error: no such vector v(x)", False),
+])
+def test_only_a_short_cosim_reversal_is_benign(line, benign):
+    assert spice.benign_reversal(line) is benign
+
+
 def test_figures_are_parsed():
     lines = ["vref_v = 1.17", "noise", "v(vref) = -2.5e-3", "code = 16", "x = 1.2.3"]
     assert spice.figures(lines) == {"vref_v": 1.17, "v(vref)": -2.5e-3, "code": 16.0}

@@ -17,9 +17,16 @@ FAILURE = re.compile(
 )
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]@#:]*)\s*=\s*({NUMBER})\s*$")
+# The Icarus shim of d_cosim reports a time reversal when ngspice rejects a step that the
+# Verilog side has already passed. The Verilog side then waits, so its events lag by the
+# reversal. Up to 10 ns is far inside the microsecond order of the window end, and the run
+# stands; a longer one fails it.
+REVERSAL = re.compile(rf"time reversal \(({NUMBER})->({NUMBER})\) in Icarus Shim VPI")
+REVERSAL_LIMIT_S = 10e-9
 
-# runs of one bench at once, each a single-thread ngspice process
-MAX_WORKERS = 8
+# runs of one bench at once, each a single-thread ngspice process; SKAREF_JOBS lowers it
+# where several benches share the machine
+MAX_WORKERS = int(os.environ.get("SKAREF_JOBS", "8"))
 # A hang guard only. Every run is bounded by its stop time and finishes far sooner.
 HANG_GUARD_S = 3600
 
@@ -224,6 +231,12 @@ def macro_deck(title, header, netlist, parents=(), code=MID_CODE, saves=("v(vref
         options=options, tstep=tstep, stop=stop_s, tmax=tmax, data=data)
 
 
+def benign_reversal(line):
+    """True for a d_cosim time reversal short enough to leave the run's figures alone."""
+    match = REVERSAL.search(line)
+    return bool(match) and float(match.group(1)) - float(match.group(2)) <= REVERSAL_LIMIT_S
+
+
 def run_deck(folder, deck_text, data, temp=None, program="ngspice"):
     """Run one deck in batch in its own folder and return the columns it wrote."""
     folder = Path(folder)
@@ -238,7 +251,8 @@ def run_deck(folder, deck_text, data, temp=None, program="ngspice"):
         raise SpiceError(f"{folder}: still running after {HANG_GUARD_S} s") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    failures = [line for line in log.splitlines() if FAILURE.search(line)]
+    failures = [line for line in log.splitlines()
+                if FAILURE.search(line) and not benign_reversal(line)]
     if result.returncode != 0 or failures:
         raise SpiceError(f"{folder}: exit {result.returncode}: " + " | ".join(failures[:5]))
     if temp is not None:

@@ -17,6 +17,12 @@ code 16, with the hold stage as committed and the guard of the first landing (ru
 | 1e-5, 1e-22 | 2.700 % | +6.50 uV | +0.241 mV |
 | 1e-6, 1e-22 | 2.700 % | +6.48 uV | +0.240 mV |
 
+The d_cosim shim for Icarus prints "time reversal" when ngspice rejects a step that the Verilog
+side has already passed; the Verilog side then waits, so its outputs lag by the reversal. It was
+seen once, a 0.8 ns reversal at the end of the first cycle (fixed bench, tt, 0 C, 3.2 V, with the
+larger core of doc/spread.md). python/skaref/spice.py lets a reversal of up to 10 ns stand, which
+is far inside the microsecond order of the window end, and fails the run on a longer one.
+
 ## Wall times
 
 Wall times of `signoff sim signoff/skaref.toml BENCH` on this machine (8 cores, 2026-12-22),

@@ -227,6 +227,44 @@ Each entry is a design failure that we met on the way, with its cause and the fi
 
 - Seen: with vdd18 lost inside an on-phase, vref moved by 3.8 mV (5.4 mV before the guard preset
   and the new guard) in the 500 us until vdd18 returned, at tt (modes bench).
-- Cause: not isolated. With en_h low the bias and the guard stop, and vref moves while the
-  guard's input pair and the PR gate node collapse.
-- Fix: none yet; the row is open.
+- Cause: with en_h low the bias stopped, and with it the guard. A scratch copy of the en-drop
+  case with 0 V sources in series with every device on vref (schematic, tt) showed 48 fC flowing
+  into vref from the guard's inputs, against 37.8 fC that C_hold kept: 40 fC from the 8/16 pair
+  and 7 fC from its self-cascode, whose gate charge fell as the tail rose from 0.37 to 0.58 V
+  once the sinks stopped. The tail keeps creeping as the pair's current decays, so vref had no end value.
+- Fix: a latch in skaref_sh (bias_h) now enables the bias. It is set by en_h and reset only by
+  en low with vdd18 present, so a vdd18 loss leaves the bias, the guard and the replica running as
+  in a hold (28 nA at tt) while en_h turns the core and the phases off. The trim shifters are no
+  longer forced by en_h, because the forced code moved vcore by 9 mV at the loss while S1 was
+  still closed. The modes bench now lets en fall with vdd18, as the vdd18 domain would drive it.
+  vref then moved by 0.13 mV at tt (modes bench). A deliberate en low still stops everything.
+
+## Fixed point at 70 C and 2.2 V
+
+- Seen: with the larger core of doc/spread.md the fixed bench at 70 C, 2.2 V read +0.52 mV at tt
+  and +0.55 mV at slow on the schematic (share 1.4 to 1.6 %), and the first extraction of
+  skaref_sh gave +0.67 mV at tt, against the row's 0.5 mV.
+- Cause: the share is lowest at 70 C and 2.2 V, and every per-cycle step is divided by it.
+  Widening PR alone to 8/2 raised the share to 2.29 % but also the step from +8.0 to +12.1 uV
+  (0.53 mV), because the dummies no longer matched PR's edge charge.
+- Fix: PR at 6/2 with both dummies at 3/2, so that the dummies stay half of PR. With the first
+  landing's core the schematic then read +0.26 to +0.38 mV at all twelve corner, temperature and
+  supply ends (share 1.9 to 5.5 %), and the hold bench's largest edge step stayed at 0.18 to
+  0.28 mV.
+
+## Layout of skaref_sh
+
+- nbias first ran beside the shifters' outputs and took 85 fF from them, so every phase edge
+  kicked the guard's tail and the replica, and the largest edge step of the hold bench rose to
+  2.0 mV at tt. nbias now runs between vss shield tracks (0.20 mV).
+- prg and prd switch in anti-phase and first ran on neighbouring tracks (30 fF between them,
+  32 fF from prg to vpr), so vg sagged 27 mV at each smp edge instead of 5 mV. The PR gate
+  switches now sit beside PR, which keeps both nets short (18 and 26 fF).
+- The build stopped with "163 placed of 161" once the estimated wire loads left the schematic,
+  because the row plan still named them; the script's check that every device is placed once
+  caught it, and the row plan was corrected.
+- Magic merges the two sides of a MOS whose source and drain are on one net, and ext2spice then
+  gives the empty side the whole net's junction area. The vref-side dummy extracts with 4.06 um2
+  of p+ on vref against its drawn 0.87 um2. No drawing avoids it. It is left in the extraction,
+  which makes the figures slightly pessimistic: with the junctions corrected in a copy of the
+  extraction, the fixed point at tt, 70 C, 2.2 V moved from +0.466 to +0.459 mV.

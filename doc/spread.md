@@ -32,6 +32,37 @@ have since been traced (schematic, ss, 0 C, single runs):
 All figures below are from the schematic at tt (2.8 V, 27 C) unless a corner is named, with the
 kit's mismatch models. No layout exists yet.
 
+## Two start units
+
+A fourth version kept the changes below with two start units in place of three (about 1 uA of
+start current at tt) and was run through the benches on the schematic, with the hold stage and
+guard as they then stood (PR at 4/2):
+
+- loop, settle, bias and guard met their rows at tt, slow and fast (phase margin 68.8 to 72.3 deg,
+  settle_mv at most 0.083 mV, guard offset at most 0.21 mV);
+- the line bench gave a correct first cycle at ss, 0 C with every vbat from 2.2 to 3.2 V, and
+  0.50 to 0.58 mV/V in service;
+- over the 30 fixed samples of the settle bench at tt the untrimmed vcore spread with sigma
+  0.75 % (1.1580 to 1.1888 V, codes 10 to 20), every settle_mv within 0.115 mV; at slow, sigma
+  0.78 % and settle_mv within 0.31 mV;
+- the fixed point at 70 C and 2.2 V read 0.52 mV at tt and 0.55 mV at slow, against 0.33 and
+  0.38 mV for the first landing's core at the same points. The EA's tail floor switch sits in
+  the source of its 58/1 sink, so each on edge lifts pbias by about 18 mV, and with the 2.9/8
+  bias units nbias recovered only after the window; this cause was read from the waveforms and not
+  traced device by device. Moving the switch to the drain cured the fixed point (0.18 mV at
+  slow) but broke the first cycle at ss, 0 C, 2.5 V, and 1 to 2 pF from pbias to vbat made the
+  step a cycle larger (1.1 and 2.6 mV).
+- With the pseudo-resistor widened to 6/2 for the fixed point, the fixed bench's first cycle at
+  ss, 0 C, 3.2 V failed again: vref read 1.085 V at 300 us, 1.149 V at 500 us and 1.087 V at the
+  end of the first on-phase, the kick-half-on state of the third start unit.
+
+The start-up of this core therefore depends on the load that the first cycle hangs on vcore, and
+it was set aside with the others. The committed core, EA and bias stay the first landing's, and
+the rows vref_trimmed, trim_yield and core_settle_mismatch stay open after four recorded
+attempts. The next step is the one the fourth attempt points at: a sink whose gate charge does
+not land on pbias, and a start-up that is shown at ss, 0 C over every vbat with the first
+cycle's load.
+
 ## Method
 
 We took the contributors from sensitivities. A DC operating point of bias, core and EA at code 16
@@ -171,7 +202,7 @@ The whole macro's trim bench over its own 30 samples at tt (`signoff sim signoff
 sigma of 0.75 %, from 1.1444 to 1.1836 V. Its codes run from 11 to 25, and every trimmed vref lies
 between 1.1690 and 1.1727 V, so all 30 samples are within 1.170 V +- 4 mV. Its samples are other
 draws again: the macro's netlist places the devices in another order. Sample 14 of that run was
-stopped from outside the bench and was run again by hand with the same header, seed and netlist. The
+stopped from outside the bench and was run again separately with the same header, seed and netlist. The
 samples of the two tables are different draws, because the new cells have other devices in
 another order. The lowest DC value of the offset runs is 1.1319 V (sample 24).
 
