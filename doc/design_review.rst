@@ -118,11 +118,13 @@ operating points; the plan was revised for all of them.
        that was -4.4 mV at tt and -21.7 mV at ff, 70 C, 2.2 V, while every vref row read the
        first-cycle value.
      - breaks vref_trimmed, tc, line and vref_typical in service
-     - A single 4/2 pseudo-resistor (s of 1.5 to 4.8 %, no inner nodes), the window-end order,
-       gate levels from the guard output with a 2 pF reservoir, 3 pF on vpr and a guard with a
-       flat offset. Every vref figure is now the in-service value by the two-run method.
-     - fixed at three corners, 0 and 70 C, 2.2 and 3.2 V: fixed_point_mv +0.25 to +0.38
-       (12 runs); trim, tc, line and system read vref in service
+     - A single 6/2 pseudo-resistor with 3/2 dummies (s of 1.6 to 4.9 %, no inner nodes), the
+       window-end order, gate levels from the guard output with a 2 pF reservoir, 3 pF on vpr and
+       a guard with a flat offset. Every vref figure is now the in-service value by the two-run
+       method.
+     - fixed at three corners, 0 and 70 C, 2.2 and 3.2 V on the extracted skaref_sh:
+       fixed_point_mv +0.22 to +0.55 (12 runs, 0.55 at slow, 70 C, 2.2 V listed as open); trim,
+       tc, line and system read vref in service
    * - 17
      - on, conn and smp fall on one edge, and only conn was delayed (by 12 to 25 ns, as run), so
        the core collapsed with S1 closed and X dipped.
@@ -136,7 +138,8 @@ operating points; the plan was revised for all of them.
      - Half-size dummies on both sides, and the gate levels from a stiffened guard output so that
        the dummies switch in step with PR. Wired in phase, the vref-side dummy moved the edge
        by only 15 uV, so most of the remaining spike has another path.
-     - hold: edge_mv 0.14 to 0.24 at three corners, 0.13 to 0.26 at the crossings (edge_step)
+     - hold: edge_mv 0.13 to 0.20 at three corners on the extracted skaref_sh, 0.13 to 0.26 at
+       the crossings on the schematic (edge_step)
    * - 19
      - The hold bench's source stayed up after on fell, so it missed the core's collapse.
      - hides case 16
@@ -146,7 +149,9 @@ operating points; the plan was revised for all of them.
      - The untrimmed vref spread with sigma 2.0 % over 29 seeds, and one seed's core had not
        settled by the end of the first on-phase.
      - breaks vref_trimmed and trim_yield
-     - See the open items: the contributor table and the spread are still being closed.
+     - The contributor table is in doc/spread.md. Four recorded redesigns reached 0.64 to 0.76 %
+       and settled every seed, but each broke the first cycle at ss, 0 C, so the first landing's
+       core stays and the rows are open.
      - trim and settle over 30 seeds (listed as open)
    * - 21
      - With the sequencer through d_cosim, i_avg_na lacked its vdd18 current, and its gates missed

@@ -44,3 +44,12 @@ tests.
 The run with the sequencer's gates is slow because the clock carries extra time points inside
 every rising edge (python/skaref/clock.py). A 10.6 ms gate run takes about 35 CPU minutes, against
 about 1.3 for the same run through d_cosim.
+
+## CI
+
+A clean-clone .ci/run with an empty HOME on 8 cores (commit f2a59dc, 2026-12-23) took 3,922 s
+(65 min) up to the end of `signoff run signoff/skaref.toml`. That run failed on rows then missing
+from signoff/pending and on the planted core-delay fault, whose patch changed the schematic but
+not the drawn skaref_sh; the fault now rebuilds the layout. The system bench's three gate runs,
+about 50 CPU minutes each while the machine was shared, set the wall time.
+

@@ -268,3 +268,13 @@ Each entry is a design failure that we met on the way, with its cause and the fi
   of p+ on vref against its drawn 0.87 um2. No drawing avoids it. It is left in the extraction,
   which makes the figures slightly pessimistic: with the junctions corrected in a copy of the
   extraction, the fixed point at tt, 70 C, 2.2 V moved from +0.466 to +0.459 mV.
+
+## First-cycle reading below the in-service vref
+
+- Seen: on the extracted skaref_sh the first-cycle reading (1 ms after enable) sits 1.8 to 2.4 mV
+  below the in-service vref at every corner and end of the fixed bench (0.9 mV on the
+  schematic). The trim routine reads the first cycle, so at tt without mismatch its code comes
+  out one step high and the tc bench reads 1.1729 V at 30 C in service.
+- Cause: not traced. The first cycle ends with the bypass, the guard-output preset and PR all
+  switching on vref's side, which the regular cycles do not do.
+- Fix: none yet; the trimmed-vref row is open for the spread as well.
