@@ -57,11 +57,12 @@ pytest: netlist
 logic:
 	bash benches/logic.sh
 
+# signoff runs a bench command on each core, so each command runs its ngspice jobs one at a time
 signoff: netlist layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/skaref.toml
-	signoff run signoff/skaref_sh.toml
+	SKAREF_JOBS=1 signoff run signoff/skaref.toml
+	SKAREF_JOBS=1 signoff run signoff/skaref_sh.toml
 
 test: pytest logic signoff
 

@@ -74,7 +74,7 @@ def measurement(settings, cells="cells"):
     for job in rtl_jobs:
         stop = job["clock_stop_s"]
         job["clock"] = spice.clock_source(stop) if stop else spice.clock_source(job["stop_s"])
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=min(4, spice.MAX_WORKERS)) as pool:
         loss_run = pool.submit(gates.run, **loss_job)
         runs = [pool.submit(rtl.run, **{key: value for key, value in job.items()
                                         if key != "clock_stop_s"}) for job in rtl_jobs]

@@ -19,7 +19,8 @@ SERVICE_SAVES = tuple(dict.fromkeys(inservice.SAVES + SEQUENCE))
 
 def jobs(source, **deck):
     """The code-16 run of one whole cycle and the two in-service runs."""
-    cycle = dict(name="cycle", saves=CYCLE_SAVES, code=CODE, stop_s=STOP_S, clock=source, **deck)
+    cycle = dict(name="cycle", saves=CYCLE_SAVES, code=CODE, stop_s=STOP_S, clock=source,
+                 options=spice.GATE_OPTIONS, **deck)
     service = inservice.service_jobs(CODE, name="service", saves=SERVICE_SAVES, clock=source,
                                      **deck)
     for job in service:
@@ -70,7 +71,7 @@ def measurement(settings, cells="cells", source=None, **deck):
     rtl = spice.Macro(settings, "system", cells=cells, cosim=True)
     for job in (up_job, down_job):
         job["clock"] = spice.clock_source(STOP_S)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=min(3, spice.MAX_WORKERS)) as pool:
         cycle_run = pool.submit(gates.run, **cycle_job)
         up_run, down_run = pool.submit(rtl.run, **up_job), pool.submit(rtl.run, **down_job)
         cycle, up, down = cycle_run.result(), up_run.result(), down_run.result()

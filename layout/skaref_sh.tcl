@@ -26,7 +26,7 @@ set spine_pitch [u 0.8]
 set spine_width [u 0.4]
 set stub_width [u 0.2]
 set island_margin [u 2.5]     ;# with gap_item, other nwells stay 4.5 from deep nwell
-set shielded {vref nbias xhold/vpr vg x}
+set shielded {vref nbias xhold/vpr vg x en_l}
 
 # DEVICE CELLS
 # The body is strapped on the left side of the guard ring, which gets metal1 (viagl).
@@ -366,6 +366,8 @@ foreach pins $row_pins top $row_tops {
     # Shielded nets come first, each between vss tracks, with vref on the channel's own vss
     # track. Unshielded, nbias took 85 fF from the level shifters' outputs and the hold bench's
     # edge figure rose from 0.26 to 2 mV at tt.
+    # en_l is shielded as well. Beside it in alphabetical order, en_h fed its own fall back into
+    # en_l and held the en latch from flipping after a vdd18 loss.
     set order {}
     set shields {}
     set span [dict create]

@@ -50,10 +50,11 @@ module skaref_seq (
       smp_next  = count == 9'd4;
       byp_next  = 1'b0;
     end else begin
-      // switches open one clock before on falls
+      // Switches open one clock before on falls. smp falls four clocks before them, so that
+      // skaref_sh opens the bypass's NMOS halves while the core can still restore vref.
       on_next   = count <= 9'd24;
       conn_next = count <= 9'd23;
-      smp_next  = conn_next;
+      smp_next  = count <= 9'd19;
       byp_next  = conn_next;
     end
   end

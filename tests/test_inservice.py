@@ -69,7 +69,7 @@ def synthetic_run(drift_per_s=2e-3, window_step=1e-4, x_level=1.1705):
     vref drifts by drift_per_s through every hold and steps by window_step at the regular
     window's end; X sits at x_level in the regular window.
     """
-    time = np.linspace(0, 10.62e-3, 106201)
+    time = np.linspace(0, 12.22e-3, 122201)
     smp = np.where((time > 50e-6) & (time < 530e-6), 1.8, 0.0)
     smp[(time > 10.13e-3) & (time < 10.15e-3)] = 1.8
     vref = 1.1700 + drift_per_s * time + np.where(time > 10.15e-3, window_step, 0.0)

@@ -74,8 +74,9 @@ def test_first_clock_follows_two_clock_edges_after_en():
 def test_expected_levels_follow_the_rtl():
     first = [clock.expected_levels(index) for index in range(500)]
     assert [index for index, levels in enumerate(first) if levels["on"]] == list(range(25))
-    for phase in ("conn", "smp", "byp"):
+    for phase in ("conn", "byp"):
         assert [index for index, levels in enumerate(first) if levels[phase]] == list(range(24))
+    assert [index for index, levels in enumerate(first) if levels["smp"]] == list(range(20))
     regular = [clock.expected_levels(index) for index in range(500, 1500)]
     on = [index for index, levels in enumerate(regular) if levels["on"]]
     assert on == [0, 1, 2, 3, 4, 500, 501, 502, 503, 504]
@@ -196,7 +197,7 @@ def test_bench_runs_share_the_clock_and_stop():
 
 def test_cycle_figures_of_a_known_run():
     bench = load_bench()
-    sparse = synthetic()
+    sparse = synthetic(stop=bench.STOP_S)
     time = np.linspace(0, sparse["time"][-1], 200001)
     columns = {name: np.interp(time, sparse["time"], values) for name, values in sparse.items()}
     # vref reaches 1.17 V at 0.4 ms, then falls 50 uV a ms and steps up 0.2 mV after the window

@@ -64,7 +64,7 @@ def expected_levels(index):
     if index >= CYCLE_CLOCKS:
         return {"on": count <= 4, "conn": count in (3, 4), "smp": count == 4, "byp": False,
                 "ready": True}
-    return {"on": count <= 24, "conn": count <= 23, "smp": count <= 23, "byp": count <= 23,
+    return {"on": count <= 24, "conn": count <= 23, "smp": count <= 19, "byp": count <= 23,
             "ready": False}
 
 

@@ -6,12 +6,14 @@ from skaref import measure
 
 CYCLE_S = 10e-3
 # One cycle is read from the first hold to the hold after the first regular window, at the same
-# time after the end of each window (SETTLED_S), so that the edges' transients have died out at
-# both ends. The first on-phase is 400 us longer than a regular one, so that stretch is 400 us
-# short of a cycle, and the drift of the late hold over the missing time is added. The trim pins
-# step between the two readings, at spice.STEP_S.
-SETTLED_S = 440e-6
-STOP_S = 10.6e-3
+# time after the end of each window (SETTLED_S), and the drift of the late hold is added over the
+# time by which that stretch falls short of a cycle. The guard settles X for about 1.5 ms after
+# every window end, and the first hold creeps unlike a regular one in that time, so read 440 us
+# after the window the bench overstated c/s by 0.13 mV at tt and 0.21 mV at slow (70 C, 2.2 V,
+# against a second regular cycle). The trim pins step in the first hold, at spice.STEP_S, before
+# the first reading.
+SETTLED_S = 2e-3
+STOP_S = 12.2e-3
 FIRST_READ_S = 1.0e-3  # the first-cycle reading of a production test
 LATE_HOLD_S = (5e-3, 9.5e-3)  # where the drift rate of the hold is read
 STEP_CODES = 2

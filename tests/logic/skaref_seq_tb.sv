@@ -41,7 +41,7 @@ module skaref_seq_tb;
     n = index % CYCLE;
     // {on, conn, smp, byp, ready}
     if (index < CYCLE)
-      return {n <= 24, n <= 23, n <= 23, n <= 23, 1'b0};
+      return {n <= 24, n <= 23, n <= 19, n <= 23, 1'b0};
     return {n <= 4, n == 3 || n == 4, n == 4, 1'b0, 1'b1};
   endfunction
 

@@ -29,7 +29,8 @@ schematics with junction areas. Every vref figure is the in-service value, the f
 X_w + c/s that vref reaches over about a second, measured by the two-run method on the whole
 macro. The figures below come from `signoff sim signoff/skaref.toml BENCH` runs of 2026-12-22 and
 2026-12-23 on the committed design. "CI run" marks the figures of the clean-clone CI run of
-2026-12-23 (commit f2a59dc, whose circuits are the ones committed; build/signoff/skaref/spec/table.md). Corners: tt is 2.8 V, 27 C; slow is ss, 2.2 V, 0 C; fast is
+2026-12-23 on commit f2a59dc (build/signoff/skaref/spec/table.md), before the en shifter's buffer,
+the first cycle's new end order and the later read point of the two-run method (doc/design_notes.md). Corners: tt is 2.8 V, 27 C; slow is ss, 2.2 V, 0 C; fast is
 ff, 3.2 V, 70 C.
 
 | parameter | specification | tt | slow | fast | bench, view |
@@ -42,18 +43,19 @@ ff, 3.2 V, 70 C.
 | temperature coefficient after trim, in service, ppm/C | at most 60 | 12.2 | 11.8 | 13.0 | tc, extracted (CI run) |
 | trimmed vref in service over 30 samples, V | 1.166 to 1.174 at tt | 1.1703 to 1.1737 | | | trim, extracted (CI run) |
 | untrimmed spread over 30 samples | sigma at most 0.9 % (budget) | 2.0 % sigma, 2 of 30 out of the trim's reach (unmet) | | | first landing's trim run, schematic |
-| fixed point at 0 and 70 C, 2.2 and 3.2 V, mV | own row -0.5 to +0.5 | +0.22 to +0.47 | +0.22 to +0.55 (unmet at 70 C, 2.2 V) | +0.23 to +0.46 | fixed, extracted |
-| share of the distance tracked in one window, % | | 1.8 to 4.2 | 1.6 to 3.5 | 2.0 to 4.9 | fixed, extracted |
+| fixed point at 0 and 70 C, 2.2 and 3.2 V, mV | own row -0.5 to +0.5 | +0.29 to +0.37 | +0.30 to +0.35 | +0.30 to +0.39 | fixed, extracted |
+| share of the distance tracked in one window, % | | 1.8 to 4.1 | 1.6 to 3.5 | 1.9 to 4.8 | fixed, extracted |
 | trim law at codes 0 and 31, % | own row 0.1 | | 0.0013 | 0.0085 | trim_law, extracted (CI run) |
 | largest vref step at a window edge, mV | own row 0.3 | 0.16 | 0.13 | 0.20 | hold, extracted |
 | droop over a hold, mV | at most 1 | 0.023 | 0.023 | 0.030 | hold, extracted |
-| PR gate off to S1 open, S1 open to core off, us | own rows 0.5 each | 1.6, 1.7 | 3.5, 3.5 | 1.1, 1.2 | order, extracted (CI run) |
+| PR gate off to S1 open, S1 open to core off, us | own rows 0.5 each | 1.6, 1.7 | 3.5, 3.5 | 1.1, 1.2 | order, extracted (CI run; slow 3.48, 3.55 on the committed design) |
 | guard systematic offset, worst of 2.2 to 3.2 V, mV | own row 0.5 | 0.11 | 0.21 | 0.11 | guard, schematic |
-| vdd18 lost in an on-phase: core off, us, and vref moved, mV | own rows 50 and 1 | 68, 0.10 (unmet) | 74, 0.19 (unmet) | 79, 3.1 (unmet) | modes, extracted (CI run) |
+| vdd18 lost in an on-phase: core off, us, and vref moved, mV | own rows 50 and 1 | 25.9, 0.19 | 32.1, 0.004 | 26.7, 0.43 | modes, extracted |
+| restart after a vdd18 loss and after en dropped in a window, mV | own rows 1 each | 0.53, 0.54 | 0.02, 0.02 | 0.84, 0.84 | modes, extracted |
 | EA phase margin, deg | at least 50 | 82.7 | 69.7 | 79.4 | loop, schematic |
 
 A clock that stops in an on-phase keeps the core on, and the macro then draws 4.9 uA at tt;
-a clock stopped in hold leaves 30 nA (modes). With vdd18 lost the core turns off (32 us at tt on the schematic, 68 us extracted),
+a clock stopped in hold leaves 30 nA (modes). With vdd18 lost the core turns off within 26 to 32 us (modes, extracted),
 while the bias and the guard keep vref held and draw about 29 nA until en is seen low with vdd18
 present.
 
@@ -120,16 +122,11 @@ Everything not met or not built is in `signoff/pending`. In short:
 - The untrimmed spread is 2.0 % sigma against the 0.9 % budget, and one mismatch sample's core
   relaxes instead of settling, so the settling row over 30 samples fails. Four recorded
   redesigns of the core, EA and bias reached 0.64 to 0.76 % but broke the first cycle at ss, 0 C
-  (doc/spread.md). The 30 trimmed samples of the CI run read 1.1703 to 1.1737 V, inside the row
-  but high, because the first-cycle reading sits about 2 mV below the in-service value.
-- The fixed point reads +0.55 mV at slow, 70 C, 2.2 V on the extracted block, against 0.5 mV.
-- On the extracted block the vdd18-loss rows of the modes bench miss: the core turns off 68 to
-  79 us after the loss (50 us), vref moves 3.1 mV at fast, and the restart differs by 1.2 to
-  2.0 mV (1 mV).
+  (doc/spread.md).
 - At ss, 70 C, 2.2 V, a crossing outside the corners, the core settles to 0.51 mV at the window
   start (0.89 mV with a 3-sigma EA offset), against 0.5 mV (doc/crossings.md).
 - The model, the sequencer's OpenROAD flow, and the model and logic faults are not built.
 
 The whole-macro benches other than the system bench's cycle and the vdd18 loss of the modes
-bench take the sequencer's RTL through d_cosim, one ngspice process a run, because a 10.6 ms run
-with its gates in transistors costs about 35 CPU minutes.
+bench take the sequencer's RTL through d_cosim, one ngspice process a run, because a 12.2 ms run
+with its gates in transistors costs about 25 CPU minutes even at reltol 1e-4.

@@ -17,6 +17,20 @@ code 16, with the hold stage as committed and the guard of the first landing (ru
 | 1e-5, 1e-22 | 2.700 % | +6.50 uV | +0.241 mV |
 | 1e-6, 1e-22 | 2.700 % | +6.48 uV | +0.240 mV |
 
+The system bench's run with the sequencer's gates uses reltol 1e-4 with the same gmin
+(python/skaref/spice.py, GATE_OPTIONS). Its figures were checked once at tt on the extracted
+skaref_sh against reltol 1e-5 (two `signoff sim signoff/skaref.toml system --corner tt` runs of
+2026-12-23, scratch copies differing only in the cycle run's options; the in-service runs stay at
+1e-5 in both):
+
+| reltol of the gate run | i_avg_na | i_vdd18_na | t_start_ms | ripple_mv | droop_mv | wall time |
+|---|---|---|---|---|---|---|
+| 1e-5 | 97.305 | 15.595 | 0.16522 | 0.49413 | 0.020076 | 38.7 min |
+| 1e-4 (the bench) | 98.491 | 16.732 | 0.16523 | 0.49110 | 0.020005 | 22.0 min |
+
+The looser run reads the sequencer's current 1.1 nA high, 1.2 % of the total, and the other
+figures agree within 0.6 %.
+
 The d_cosim shim for Icarus prints "time reversal" when ngspice rejects a step that the Verilog
 side has already passed; the Verilog side then waits, so its outputs lag by the reversal. It was
 seen once, a 0.8 ns reversal at the end of the first cycle (fixed bench, tt, 0 C, 3.2 V, with the
@@ -36,14 +50,16 @@ tests.
 | line | eight 10.6 ms runs | about 6 min for slow and fast at once |
 | tc | one 1 ms and sixteen 10.6 ms runs | about 6 min at tt |
 | trim | one 1 ms and two 10.6 ms runs | under 2 min a sample |
-| system | one 10.6 ms run with the sequencer's gates, two through d_cosim | 36 min at slow (104 CPU minutes while its in-service runs still used the gates too) |
+| system | one 10.6 ms run with the sequencer's gates, two through d_cosim | 22 min at tt with the gate run at reltol 1e-4, 39 min at 1e-5 |
 | modes | one 2 ms run with the gates, three through d_cosim | 8 min at tt |
 | hold | 10.7 ms and 0.8 ms of skaref_sh | about 2 min |
 | order, guard, bias, loop, settle | short runs | under 1 min each |
 
-The run with the sequencer's gates is slow because the clock carries extra time points inside
-every rising edge (python/skaref/clock.py). A 10.6 ms gate run takes about 35 CPU minutes, against
-about 1.3 for the same run through d_cosim.
+The run with the sequencer's gates is slow because every clock edge steps through the gates' own
+transitions, on top of the extra time points inside each ramp of the clock (python/skaref/clock.py).
+At reltol 1e-5 a 1.6 ms stretch of it took 27,531 time points and 102,103 iterations, about 3.2 ms
+of CPU an iteration, and at 1e-4 it took 14,816 points and 57,612 iterations. A 10.6 ms gate run
+takes about 21 CPU minutes at 1e-4, against about 1.3 for the same run through d_cosim.
 
 ## CI
 

@@ -271,10 +271,63 @@ Each entry is a design failure that we met on the way, with its cause and the fi
 
 ## First-cycle reading below the in-service vref
 
-- Seen: on the extracted skaref_sh the first-cycle reading (1 ms after enable) sits 1.8 to 2.4 mV
+- Seen: on the extracted skaref_sh the first-cycle reading (1 ms after enable) sat 1.8 to 2.5 mV
   below the in-service vref at every corner and end of the fixed bench (0.9 mV on the
-  schematic). The trim routine reads the first cycle, so at tt without mismatch its code comes
-  out one step high and the tc bench reads 1.1729 V at 30 C in service.
-- Cause: not traced. The first cycle ends with the bypass, the guard-output preset and PR all
-  switching on vref's side, which the regular cycles do not do.
-- Fix: none yet; the trimmed-vref row is open for the spread as well.
+  schematic). The trim routine reads the first cycle, so its code came out one step high, and
+  the modes bench's restart rows missed by 1.2 to 2.0 mV.
+- Cause: at tt, 70 C, 2.2 V the charge into vref at the first cycle's end was split with 0 V
+  sources in a copy of the extraction. The bypass PMOS half opened about 100 ns after its NMOS
+  half, because byp_l rises through the shifter's 0.42/4 keeper after byp_h's edge has pulled it
+  below ground. In that time byp_h's edge pulled X down 3.5 mV, and vref followed through the
+  PMOS half by 1.33 mV. The NMOS half and byp_h's wiring added 0.44 mV.
+- Fix: the NMOS halves of the bypass, the guard preset and S1 take byp AND smp, and in the first
+  cycle smp falls after clock 19, four clocks before byp and conn, so their charge lands while
+  the PMOS halves still join vref to the core, which restores it. The PMOS halves take a strong
+  inverter of byp_h in place of byp_l. With the en shifter's fix below, the reading sits 0.7 to
+  1.3 mV below the in-service value at the 12 ends, of which c/s is 0.29 to 0.39 mV, and the
+  restart rows read 0.53, 0.02 and 0.84 mV at tt, slow and fast (fixed and modes benches,
+  extracted skaref_sh, runs of 2026-12-23 on the committed design). In a copy without the en
+  shifter's fix, the reading at tt, 70 C, 2.2 V sat 0.16 mV below the in-service value measured
+  over a second regular cycle, against 0.8 mV now; what moved it is not traced.
+- The sequence plan has smp high for clocks 0 to 23 of the first cycle; it is now clocks 0 to
+  19. The regular cycle is unchanged.
+
+## Read point of the two-run method
+
+- Seen: with the first-cycle fix above the fixed bench's pedestal rose by about 2.5 uV at every
+  end, and fixed_point_mv read +0.60 to +0.71 mV at 70 C, 2.2 V, while two 20.6 ms runs over a
+  second regular cycle gave c/s of +0.344 mV at tt and +0.336 mV at slow, unchanged by the fix
+  (+0.339 and +0.338 mV before it).
+- Cause: the method read each hold 440 us after its window. The guard settles X for about
+  1.5 ms after every window end, its input pair's source couples into vref meanwhile, and the
+  first hold creeps unlike a regular one in that time. Even before the fix the bench overstated
+  c/s by 0.13 mV at tt and 0.21 mV at slow (70 C, 2.2 V).
+- Fix: both readings are taken 2 ms after their window, and the runs stop at 12.2 ms. Re-read
+  offline, the same runs then agreed with the second regular cycle within 0.01 mV.
+
+## Core left on after a vdd18 loss
+
+- Seen: on the extracted skaref_sh the core took 68 to 79 us to turn off after a vdd18 loss
+  (row 50 us), and vref moved 3.1 mV at fast.
+- Cause: the en latch drove en_h (98 fF of wiring) itself, and en_l ran on the next track with
+  8.4 fF to en_h, so en_h's own fall pulled en_l back and en_h fell over about 30 us. The forced
+  shifters then flipped one at a time, conn and on first, and at fast the core collapsed 0.14 us
+  after byp_h began to fall, with S1's NMOS half and the bypass still conducting.
+- Fix: a two-inverter buffer drives en_h, en_l stays local between vss shields, the latch's
+  pull-down is 1/0.5, and the leaker feeds about 2.6 nA at tt instead of 0.6 nA. With the
+  first-cycle fix above as well, the core turns off in 25.9, 32.1 and 26.7 us and vref holds to
+  0.19, 0.004 and 0.43 mV (tt, slow, fast; modes bench, extracted skaref_sh, runs of 2026-12-23
+  on the committed design), for about 2.4 nA more standing current while en is high.
+
+## CI time
+
+- Seen: the clean-clone CI run of the commit that listed the extracted modes rows stopped after
+  4,386 s, because the system bench's run at tt, with the sequencer's gates, was still running at
+  the one-hour hang guard of python/skaref/spice.py.
+- Cause: signoff starts a bench command on each of the 8 cores, and each command started its own
+  ngspice runs at once (three for system, four for modes, up to eight for trim), so about twice as
+  many runs as cores shared the machine. The gate run alone takes 35 CPU minutes at reltol 1e-5,
+  and at half a core it passed the hour.
+- Fix: `make signoff` sets SKAREF_JOBS=1, so each command runs its jobs one at a time and the
+  machine holds one run a core, and the gate run uses reltol 1e-4, which gives the same figures
+  within 1.2 % in 22 minutes (doc/bench_times.md).

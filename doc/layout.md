@@ -8,7 +8,7 @@ with its own guard ring, and each MIM capacitor is an array of square cap_mim_m3
 row is a channel of metal3 tracks, one for each net, reached by metal2 stubs. A net that reaches
 more than one channel continues on a metal4 spine at the right edge.
 
-The block is 351.0 x 291.4 um (0.102 mm2). `make layout` writes build/layout/skaref_sh.mag, the
+The block is 371.9 x 303.4 um (0.113 mm2). `make layout` writes build/layout/skaref_sh.mag, the
 generator cells beside it and build/layout/skaref_sh.gds, and `make layout_png` renders
 doc/skaref_sh_layout.png from the GDS.
 
@@ -50,8 +50,8 @@ The figures below come from the layout that the script draws, by these commands:
 |---|---|
 | DRC, Magic full rules | no violation |
 | DRC, KLayout sky130A_mr.drc (FEOL, BEOL, off-grid) | no violation |
-| LVS, Magic extraction and netgen | 161 devices (153 once netgen merges the parallel replica and tail units) and 30 ports match uniquely |
-| extraction | capacitance only, 3714 fF of wiring |
+| LVS, Magic extraction and netgen | 194 devices and 91 nets as netgen counts them, with 30 ports, match uniquely |
+| extraction | capacitance only, 3950 fF of wiring |
 | planted layout fault | caught by LVS |
 
 Antenna and density rules were not run. Mismatch was not simulated.
