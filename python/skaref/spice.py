@@ -93,8 +93,9 @@ STEP_S = 0.75e-3
 OPTIONS = "reltol=1e-5 gmin=1e-19"
 # The system bench's run with the sequencer's gates in transistors. Every clock edge steps
 # through the gates' own transitions, and reltol 1e-5 made it a 35 CPU-minute run; at 1e-4 it
-# gives the same current, start-up, ripple and droop (doc/bench_times.md) in about 22.
-GATE_OPTIONS = "reltol=1e-4 gmin=1e-19"
+# gives the same current, start-up, ripple and droop (doc/bench_times.md) in about 22. At fast
+# the default trtol of 7 let the on output fall in clock 12 of the first cycle, so trtol is 1.
+GATE_OPTIONS = "reltol=1e-4 gmin=1e-19 trtol=1"
 
 DECK = """\
 skaref {title}

@@ -17,7 +17,7 @@ code 16, with the hold stage as committed and the guard of the first landing (ru
 | 1e-5, 1e-22 | 2.700 % | +6.50 uV | +0.241 mV |
 | 1e-6, 1e-22 | 2.700 % | +6.48 uV | +0.240 mV |
 
-The system bench's run with the sequencer's gates uses reltol 1e-4 with the same gmin
+The system bench's run with the sequencer's gates uses reltol 1e-4 and trtol 1 with the same gmin
 (python/skaref/spice.py, GATE_OPTIONS). Its figures were checked once at tt on the extracted
 skaref_sh against reltol 1e-5 (two `signoff sim signoff/skaref.toml system --corner tt` runs of
 2026-12-23, scratch copies differing only in the cycle run's options; the in-service runs stay at
@@ -26,10 +26,26 @@ skaref_sh against reltol 1e-5 (two `signoff sim signoff/skaref.toml system --cor
 | reltol of the gate run | i_avg_na | i_vdd18_na | t_start_ms | ripple_mv | droop_mv | wall time |
 |---|---|---|---|---|---|---|
 | 1e-5 | 97.305 | 15.595 | 0.16522 | 0.49413 | 0.020076 | 38.7 min |
-| 1e-4 (the bench) | 98.491 | 16.732 | 0.16523 | 0.49110 | 0.020005 | 22.0 min |
+| 1e-4 | 98.491 | 16.732 | 0.16523 | 0.49110 | 0.020005 | 22.0 min |
 
 The looser run reads the sequencer's current 1.1 nA high, 1.2 % of the total, and the other
 figures agree within 0.6 %.
+
+In the clean-clone CI run of 2026-12-23 the gate run at fast, at reltol 1e-4 and the default
+trtol of 7, passed tt and slow but failed its phase check at fast: on fell in clock 12 of the
+first cycle and 18 clocks differed from the RTL. The first 1.2 ms of that deck were then rerun
+once each (scratch runs of 2026-12-23, fast corner):
+
+| options of the gate run | phase check over 57 clocks | run time of 1.2 ms |
+|---|---|---|
+| reltol 1e-4 (as in CI) | on low in clock 12 | 186 s |
+| reltol 1e-4, clock ramp points every 0.5 ns | passed | 269 s |
+| reltol 1e-5 | passed | 242 s |
+| reltol 1e-4, trtol 1 (the bench) | passed | 220 s |
+| reltol 1e-4, method gear | passed | 206 s |
+
+The bench uses reltol 1e-4 with trtol 1, which keeps the trapezoidal rule of the other runs. Its
+figures at tt were not compared again against reltol 1e-5 with the default trtol.
 
 The d_cosim shim for Icarus prints "time reversal" when ngspice rejects a step that the Verilog
 side has already passed; the Verilog side then waits, so its outputs lag by the reversal. It was

@@ -330,4 +330,6 @@ Each entry is a design failure that we met on the way, with its cause and the fi
   and at half a core it passed the hour.
 - Fix: `make signoff` sets SKAREF_JOBS=1, so each command runs its jobs one at a time and the
   machine holds one run a core, and the gate run uses reltol 1e-4, which gives the same figures
-  within 1.2 % in 22 minutes (doc/bench_times.md).
+  within 1.2 % in 22 minutes at tt (doc/bench_times.md). At fast the next CI run's gate run then
+  let on fall in clock 12 of the first cycle, a time-step failure of the gates and not of the
+  RTL, so the gate run also sets trtol 1, which passed the first 1.2 ms at fast in a rerun.
