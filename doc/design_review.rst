@@ -68,8 +68,8 @@ operating points; the plan was revised for all of them.
      - degrades vref_trimmed in service
      - The terms are budgeted, the fixed bench measures the fixed point on the whole macro, and
        the first cycle's end is ordered so that the bypass's charge does not stay on vref.
-     - fixed: fixed_point_mv +0.29 to +0.39 at 12 ends, first-cycle reading 0.7 to 1.3 mV below
-       the in-service value; trim prints both for every sample; the model (not built yet)
+     - fixed: fixed_point_mv +0.29 to +0.38 at 12 ends, first-cycle reading -0.31 to +0.15 mV
+       from the in-service value; trim prints both for every sample; the model (not built yet)
    * - 9
      - on, smp and byp falling on one edge at the end of the first cycle let the collapsing tap
        discharge C_hold through the skew.
@@ -125,7 +125,7 @@ operating points; the plan was revised for all of them.
        a guard with a flat offset. Every vref figure is now the in-service value by the two-run
        method.
      - fixed at three corners, 0 and 70 C, 2.2 and 3.2 V on the extracted skaref_sh:
-       fixed_point_mv +0.29 to +0.39 (12 runs, each hold read 2 ms after its window); trim,
+       fixed_point_mv +0.29 to +0.38 (12 runs, each hold read 2 ms after its window); trim,
        tc, line and system read vref in service
    * - 17
      - on, conn and smp fall on one edge, and only conn was delayed (by 12 to 25 ns, as run), so

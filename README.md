@@ -28,30 +28,32 @@ simulate its extraction (capacitance only); the core, EA, bias and the sequencer
 schematics with junction areas. Every vref figure is the in-service value, the fixed point
 X_w + c/s that vref reaches over about a second, measured by the two-run method on the whole
 macro. The figures below come from `signoff sim signoff/skaref.toml BENCH` runs of 2026-12-22 and
-2026-12-23 on the committed design. "CI run" marks the figures of the clean-clone CI run of
-2026-12-23 on commit f2a59dc (build/signoff/skaref/spec/table.md), before the en shifter's buffer,
-the first cycle's new end order and the later read point of the two-run method (doc/design_notes.md). Corners: tt is 2.8 V, 27 C; slow is ss, 2.2 V, 0 C; fast is
+2026-12-23 on the committed design. "CI run" marks the figures of the clean-clone CI runs of
+2026-12-23 (build/signoff/skaref/spec/table.md): the system rows from commit 8f86971, the others
+from commit 2e3559a, whose circuits and benches are the same except for the system bench's gate
+run, which failed there at fast and now sets trtol 1 (doc/bench_times.md). Corners: tt is 2.8 V, 27 C; slow is ss, 2.2 V, 0 C; fast is
 ff, 3.2 V, 70 C.
 
 | parameter | specification | tt | slow | fast | bench, view |
 |---|---|---|---|---|---|
-| average current of vbat and vdd18, nA | at most 260 at tt (stretch 130) | 97.3 | 81.4 | 124.0 | system, extracted (CI run) |
+| average current of vbat and vdd18, nA | at most 260 at tt (stretch 130) | 100.2 | 84.0 | 127.0 | system, extracted (CI run) |
 | enable to vref within 1 %, ms | at most 1 | 0.165 | 0.234 | 0.133 | system, extracted (CI run) |
-| ripple over one cycle, mV | at most 1 | 0.49 | 0.44 | 0.63 | system, extracted (CI run) |
-| vref in service at code 16, V | 1.1583 to 1.1817 at tt | 1.1700 | 1.1695 | 1.1693 | system, extracted (CI run) |
-| line regulation in service, mV/V | at most 2 | 0.50 | 0.48 | 0.54 | line, extracted (CI run) |
-| temperature coefficient after trim, in service, ppm/C | at most 60 | 12.2 | 11.8 | 13.0 | tc, extracted (CI run) |
-| trimmed vref in service over 30 samples, V | 1.166 to 1.174 at tt | 1.1703 to 1.1737 | | | trim, extracted (CI run) |
+| ripple over one cycle, mV | at most 1 | 0.52 | 0.46 | 0.67 | system, extracted (CI run) |
+| vref in service at code 16, V | 1.1583 to 1.1817 at tt | 1.1701 | 1.1695 | 1.1693 | system, extracted (CI run) |
+| line regulation in service, mV/V | at most 2 | 0.57 | 0.54 | 0.64 | line, extracted (CI run) |
+| temperature coefficient after trim, in service, ppm/C | at most 60 | 11.7 | 10.8 | 12.6 | tc, extracted (CI run) |
+| trimmed vref in service over 30 samples, V | 1.166 to 1.174 at tt | 1.1677 to 1.1720 | | | trim, extracted (CI run) |
+| first-cycle reading less the in-service vref at 0 and 70 C, 2.2 and 3.2 V, mV | | -0.16 to +0.12 | -0.31 to +0.04 | -0.08 to +0.15 | fixed, extracted (CI run) |
 | untrimmed spread over 30 samples | sigma at most 0.9 % (budget) | 2.0 % sigma, 2 of 30 out of the trim's reach (unmet) | | | first landing's trim run, schematic |
-| fixed point at 0 and 70 C, 2.2 and 3.2 V, mV | own row -0.5 to +0.5 | +0.29 to +0.37 | +0.30 to +0.35 | +0.30 to +0.39 | fixed, extracted |
-| share of the distance tracked in one window, % | | 1.8 to 4.1 | 1.6 to 3.5 | 1.9 to 4.8 | fixed, extracted |
-| trim law at codes 0 and 31, % | own row 0.1 | | 0.0013 | 0.0085 | trim_law, extracted (CI run) |
-| largest vref step at a window edge, mV | own row 0.3 | 0.16 | 0.13 | 0.20 | hold, extracted |
-| droop over a hold, mV | at most 1 | 0.023 | 0.023 | 0.030 | hold, extracted |
-| PR gate off to S1 open, S1 open to core off, us | own rows 0.5 each | 1.6, 1.7 | 3.5, 3.5 | 1.1, 1.2 | order, extracted (CI run; slow 3.48, 3.55 on the committed design) |
-| guard systematic offset, worst of 2.2 to 3.2 V, mV | own row 0.5 | 0.11 | 0.21 | 0.11 | guard, schematic |
-| vdd18 lost in an on-phase: core off, us, and vref moved, mV | own rows 50 and 1 | 25.9, 0.19 | 32.1, 0.004 | 26.7, 0.43 | modes, extracted |
-| restart after a vdd18 loss and after en dropped in a window, mV | own rows 1 each | 0.53, 0.54 | 0.02, 0.02 | 0.84, 0.84 | modes, extracted |
+| fixed point at 0 and 70 C, 2.2 and 3.2 V, mV | own row -0.5 to +0.5 | +0.29 to +0.36 | +0.29 to +0.35 | +0.29 to +0.38 | fixed, extracted (CI run) |
+| share of the distance tracked in one window, % | | 1.8 to 4.0 | 1.6 to 3.4 | 1.9 to 4.7 | fixed, extracted (CI run) |
+| trim law at codes 0 and 31, % | own row 0.1 | | 0.0058 | 0.0030 | trim_law, extracted (CI run) |
+| largest vref step at a window edge, mV | own row 0.3 | 0.17 | 0.13 | 0.21 | hold, extracted (CI run) |
+| droop over a hold, mV | at most 1 | 0.024 | 0.022 | 0.029 | hold, extracted (signoff run signoff/skaref_sh.toml) |
+| PR gate off to S1 open, S1 open to core off, us | own rows 0.5 each | 1.64, 1.68 | 3.48, 3.55 | 1.13, 1.16 | order, extracted (CI run) |
+| guard systematic offset, worst of 2.2 to 3.2 V, mV | own row 0.5 | 0.11 | 0.21 | 0.18 | guard, schematic (CI run) |
+| vdd18 lost in an on-phase: core off, us, and vref moved, mV | own rows 50 and 1 | 25.8, 0.19 | 32.1, 0.004 | 26.8, 0.43 | modes, extracted (CI run) |
+| restart after a vdd18 loss and after en dropped in a window, mV | own rows 1 each | 0.47, 0.47 | 0.60, 0.61 | 0.53, 0.53 | modes, extracted (CI run) |
 | EA phase margin, deg | at least 50 | 82.7 | 69.7 | 79.4 | loop, schematic |
 
 A clock that stops in an on-phase keeps the core on, and the macro then draws 4.9 uA at tt;

@@ -85,3 +85,13 @@ from signoff/pending and on the planted core-delay fault, whose patch changed th
 not the drawn skaref_sh; the fault now rebuilds the layout. The system bench's three gate runs,
 about 50 CPU minutes each while the machine was shared, set the wall time.
 
+The next clean-clone run (commit 0675227) stopped after 4,386 s: the gate run at tt reached the
+one-hour hang guard, because signoff starts a bench command on each core and each command then
+started its own ngspice runs at once. `make signoff` now sets SKAREF_JOBS=1. With that and the
+gate run at reltol 1e-4, the clean-clone run of commit 2e3559a took 3,326 s (55 min) and failed
+only on the gate run's phase check at fast. Its gate runs took 25, 27 and 32 min (tt, slow,
+fast), and the fast one, started 20 min into the run, set the wall time. With trtol 1 the clean-clone
+run of commit 8f86971 passed in 3,515 s (59 min), both configurations ending SIGNOFF OPEN and
+SIGNOFF PASS; its gate runs took 35, 36 and 36 min (tt, slow, fast). At tt that run read 15.67 nA
+of vdd18 current, against 15.60 nA at reltol 1e-5 in the scratch comparison above.
+

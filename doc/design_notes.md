@@ -283,12 +283,9 @@ Each entry is a design failure that we met on the way, with its cause and the fi
 - Fix: the NMOS halves of the bypass, the guard preset and S1 take byp AND smp, and in the first
   cycle smp falls after clock 19, four clocks before byp and conn, so their charge lands while
   the PMOS halves still join vref to the core, which restores it. The PMOS halves take a strong
-  inverter of byp_h in place of byp_l. With the en shifter's fix below, the reading sits 0.7 to
-  1.3 mV below the in-service value at the 12 ends, of which c/s is 0.29 to 0.39 mV, and the
-  restart rows read 0.53, 0.02 and 0.84 mV at tt, slow and fast (fixed and modes benches,
-  extracted skaref_sh, runs of 2026-12-23 on the committed design). In a copy without the en
-  shifter's fix, the reading at tt, 70 C, 2.2 V sat 0.16 mV below the in-service value measured
-  over a second regular cycle, against 0.8 mV now; what moved it is not traced.
+  inverter of byp_h in place of byp_l. The reading now sits -0.31 to +0.15 mV from the
+  in-service value at the 12 ends, and the restart rows read 0.47 to 0.61 mV (fixed and modes
+  benches, extracted skaref_sh, clean-clone CI run of 2026-12-23 on commit 2e3559a).
 - The sequence plan has smp high for clocks 0 to 23 of the first cycle; it is now clocks 0 to
   19. The regular cycle is unchanged.
 
@@ -315,9 +312,20 @@ Each entry is a design failure that we met on the way, with its cause and the fi
   after byp_h began to fall, with S1's NMOS half and the bypass still conducting.
 - Fix: a two-inverter buffer drives en_h, en_l stays local between vss shields, the latch's
   pull-down is 1/0.5, and the leaker feeds about 2.6 nA at tt instead of 0.6 nA. With the
-  first-cycle fix above as well, the core turns off in 25.9, 32.1 and 26.7 us and vref holds to
-  0.19, 0.004 and 0.43 mV (tt, slow, fast; modes bench, extracted skaref_sh, runs of 2026-12-23
-  on the committed design), for about 2.4 nA more standing current while en is high.
+  first-cycle fix above as well, the core turns off in 25.8, 32.1 and 26.8 us and vref holds to
+  0.19, 0.004 and 0.43 mV (tt, slow, fast; modes bench, extracted skaref_sh, clean-clone CI run
+  of 2026-12-23 on commit 2e3559a), for about 2.4 nA more standing current while en is high.
+
+## Stale sequencer builds in local runs
+
+- Seen: after the first cycle's smp was moved in the RTL, local runs of the fixed and modes
+  benches gave the first-cycle reading 0.7 to 1.3 mV below the in-service value and a restart
+  of 0.02 mV at slow, while the CI run of the same commit gave -0.31 to +0.15 mV and 0.60 mV.
+- Cause: `signoff sim` takes build/cosim and build/seq as they are, and those had been built
+  from the RTL before the change, so the local runs combined the new skaref_sh with the old
+  phase order.
+- Fix: `make netlist` before any local run after an RTL change (`make bench` does it); only the
+  CI figures are quoted for that design.
 
 ## CI time
 
