@@ -56,13 +56,10 @@ XMBES bias_l en_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29
 XMBER bias_h en_d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * FIRST-CYCLE END ORDER
-* The NMOS halves of the bypass, the guard preset and S1 take byp and smp, and smp falls four
-* clocks before byp in the first cycle. Their gate charge then lands while the PMOS halves still
-* join vref, X and vg to the core, which restores it. byp opens the PMOS halves through an
-* inverter of byp_h and not through byp_l, because the shifter's keeper raises byp_l in about
-* 100 ns after byp_h has pulled it below ground, and in that time vref followed a 3.5 mV dip of
-* X down by 1.3 mV.
-* bypn_h, byp and smp
+* The NMOS halves of the bypass, the guard preset and S1 open with smp, four clocks before byp, so
+* their charge lands while the PMOS halves still join vref, X and vg to the core. The PMOS halves
+* take an inverter of byp_h, because byp_l rises through the shifter's keeper about 100 ns late.
+* bypn_h = byp and smp
 XMBNP1 bypn_l byp_h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMBNP2 bypn_l smp_h vbat vbat sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMBNN1 bypn_l byp_h bypn_m vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -91,10 +91,9 @@ STEP_S = 0.75e-3
 # Tolerances of every whole-macro run. A held vref reads microvolt moves over 10 ms, so gmin is
 # far below the default 1e-12 S, which reads as tens of fA into an 11 pF node.
 OPTIONS = "reltol=1e-5 gmin=1e-19"
-# The system bench's run with the sequencer's gates in transistors. Every clock edge steps
-# through the gates' own transitions, and reltol 1e-5 made it a 35 CPU-minute run; at 1e-4 it
-# gives the same current, start-up, ripple and droop (doc/bench_times.md) in about 22. At fast
-# the default trtol of 7 let the on output fall in clock 12 of the first cycle, so trtol is 1.
+# The system bench's run with the sequencer's gates in transistors, which steps through the
+# gates' own transitions at every clock edge. reltol 1e-5 took 35 CPU minutes; 1e-4 with the
+# default trtol let the on output fall in clock 12 at fast, so trtol is 1 (doc/bench_times.md).
 GATE_OPTIONS = "reltol=1e-4 gmin=1e-19 trtol=1"
 
 DECK = """\
