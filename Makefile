@@ -5,6 +5,11 @@ export TMPDIR := /tmp
 SEQ := build/seq
 SEQ_NETLIST := $(SEQ)/skaref_seq.spice
 CORNER ?= tt
+# shorter cycles of the same RTL, in clocks (python/skaref/spice.py): BENCH_CYCLE for the
+# in-service runs through d_cosim, GATE_CYCLE for the system bench's gate run
+BENCH_CYCLE := 200
+GATE_CYCLE := 100
+SEQ_SHORT := $(SEQ)/cycle$(GATE_CYCLE)
 
 .PHONY: all system netlist pytest logic flow signoff test bench layout layout_png plot_runs plots clean
 
@@ -15,7 +20,11 @@ $(SEQ)/skaref_seq.json: rtl/skaref_seq.sv scripts/synth.tcl
 	mkdir -p $(SEQ)
 	yosys -q -c scripts/synth.tcl > $(SEQ)/synth.log
 
-$(SEQ_NETLIST): $(SEQ)/skaref_seq.json python/skaref/hdnetlist.py
+$(SEQ_SHORT)/skaref_seq.json: rtl/skaref_seq.sv scripts/synth.tcl
+	mkdir -p $(SEQ_SHORT)
+	SEQ_OUT=$(SEQ_SHORT) SEQ_CYCLE=$(GATE_CYCLE) yosys -q -c scripts/synth.tcl > $(SEQ_SHORT)/synth.log
+
+$(SEQ)/%skaref_seq.spice: $(SEQ)/%skaref_seq.json python/skaref/hdnetlist.py
 	$(PYTHON) -m skaref.hdnetlist $< $@ --top skaref_seq --ports "clk en on conn smp byp ready"
 
 # Short whole-macro runs may co-simulate the same RTL through d_cosim
@@ -24,10 +33,15 @@ $(COSIM)/skaref_seq_cosim.vvp: rtl/skaref_seq_cosim.sv rtl/skaref_seq.sv
 	mkdir -p $(COSIM)
 	iverilog -g2012 -Wall -Wno-timescale -s skaref_seq_cosim -o $@ $^
 
+$(COSIM)/cycle$(BENCH_CYCLE)/skaref_seq_cosim.vvp: rtl/skaref_seq_cosim.sv rtl/skaref_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s skaref_seq_cosim -P skaref_seq_cosim.CYCLE=$(BENCH_CYCLE) -o $@ $^
+
 $(COSIM)/skaref_seq_cosim.spice: $(COSIM)/skaref_seq_cosim.vvp python/skaref/cosim.py
 	$(PYTHON) -m skaref.cosim $(CURDIR)/$< $@
 
-netlist: $(SEQ_NETLIST) $(COSIM)/skaref_seq_cosim.spice
+netlist: $(SEQ_NETLIST) $(SEQ_SHORT)/skaref_seq.spice $(COSIM)/skaref_seq_cosim.spice \
+	$(COSIM)/cycle$(BENCH_CYCLE)/skaref_seq_cosim.vvp
 
 # MAIN JOB
 system: netlist layout
@@ -75,17 +89,18 @@ pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
 logic:
-	bash benches/logic.sh
+	BENCH_CYCLES="$(BENCH_CYCLE) $(GATE_CYCLE)" bash benches/logic.sh
 
 flow:
 	bash scripts/flow.sh
 
-# signoff runs a bench command on each core, so each command runs its ngspice jobs one at a time
+# signoff runs a bench command on each core, and each command starts its ngspice runs only while
+# fewer ngspice processes than cores are running (python/skaref/spice.py)
 signoff: netlist layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	SKAREF_JOBS=1 signoff run signoff/skaref.toml
-	SKAREF_JOBS=1 signoff run signoff/skaref_sh.toml
+	signoff run signoff/skaref.toml
+	signoff run signoff/skaref_sh.toml
 
 test: pytest logic signoff
 

@@ -7,8 +7,8 @@ from skaref import inservice, spice  # noqa: E402
 
 
 def measurement(settings):
-    macro = spice.Macro(settings, "fixed")
-    found = inservice.in_service(macro, spice.MID_CODE, settings["vdd18"] / 2)
+    macro = spice.Macro(settings, "fixed", cycle=spice.BENCH_CYCLE)
+    found = inservice.in_service(macro, spice.MID_CODE, settings["vdd18"])
     return {
         "track_pct": 100 * found["share"],
         "pedestal_uv": 1e6 * found["step"],

@@ -6,7 +6,7 @@ work=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$work"
 
 sources=(rtl/skaref_seq.sv)
-figures=()
+read -ra cycles <<< "${BENCH_CYCLES:-200 100}"
 
 abort() {
   echo "logic: $1" >&2
@@ -18,22 +18,38 @@ for tool in iverilog vvp; do
 done
 
 # BENCH AND RESET TEST
-for pair in skaref_seq_tb:failures skaref_seq_reset_tb:x_after_reset; do
-  top=${pair%%:*}
-  figure=${pair#*:}
-  log=$work/$top.log
+# The bench also runs the shorter cycles that the whole-macro benches build from the same RTL.
+run() {
+  local top=$1 figure=$2 name=$3
+  shift 3
+  local log=$work/$name.log
 
-  iverilog -g2012 -Wall -Wno-timescale -s "$top" -o "$work/$top.vvp" \
-    "tests/logic/$top.sv" "${sources[@]}" > "$work/$top.compile.log" 2>&1 \
-    || abort "$top did not compile, see $work/$top.compile.log"
+  iverilog -g2012 -Wall -Wno-timescale -s "$top" "$@" -o "$work/$name.vvp" \
+    "tests/logic/$top.sv" "${sources[@]}" > "$work/$name.compile.log" 2>&1 \
+    || abort "$name did not compile, see $work/$name.compile.log"
 
-  vvp -n "$work/$top.vvp" > "$log" 2>&1 \
-    || abort "$top stopped with an error, see $log"
+  vvp -n "$work/$name.vvp" > "$log" 2>&1 \
+    || abort "$name stopped with an error, see $log"
 
   lines=$(grep -E "^$figure = " "$log")
-  [[ $(grep -c . <<< "$lines") -eq 1 && $lines =~ ^$figure\ =\ [0-9]+$ ]] \
-    || abort "$top did not print one $figure line, see $log"
-  figures+=("$lines")
-done
+  [[ $(grep -c . <<< "$lines") -eq 1 && $lines =~ ^$figure\ =\ ([0-9]+)$ ]] \
+    || abort "$name did not print one $figure line, see $log"
+  count=${BASH_REMATCH[1]}
+}
 
-printf '%s\n' "${figures[@]}"
+run skaref_seq_tb failures skaref_seq_tb
+product=$count
+failures=$count
+shorter=()
+for cycle in "${cycles[@]}"; do
+  run skaref_seq_tb failures "skaref_seq_tb_cycle$cycle" -P "skaref_seq_tb.CYCLE=$cycle"
+  shorter+=("failures_cycle$cycle = $count")
+  failures=$((failures + count))
+done
+run skaref_seq_reset_tb x_after_reset skaref_seq_reset_tb
+reset=$count
+
+echo "failures = $failures"
+echo "failures_product = $product"
+printf '%s\n' "${shorter[@]}"
+echo "x_after_reset = $reset"

@@ -190,17 +190,18 @@ def vref_capacitance(settings):
 # WHOLE MACRO
 def macro_runs(settings):
     """The trim reading, the fixed point at code 16, and the trimmed macro at each vbat."""
-    macro = spice.Macro(settings, "model")
-    level = settings["vdd18"] / 2
+    macro = spice.Macro(settings, "model", cycle=spice.BENCH_CYCLE)
+    timing = inservice.timing_of(macro)
+    vdd18 = settings["vdd18"]
     reading = macro.run("reading", ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
                         temp=trim.READING_TEMP, stop_s=inservice.FIRST_READ_S)
     code = trim.trim_code(spice.held_at(reading, inservice.FIRST_READ_S))
-    jobs = inservice.service_jobs(trim.MID_CODE, name="fixed16")
+    jobs = inservice.service_jobs(trim.MID_CODE, name="fixed16", timing=timing)
     for vbat in VBATS:
-        jobs += inservice.service_jobs(code, vbat=vbat, name=f"service_{vbat}")
+        jobs += inservice.service_jobs(code, vbat=vbat, name=f"service_{vbat}", timing=timing)
     columns = macro.run_all(jobs)
-    fixed = inservice.service_figures(trim.MID_CODE, columns[0], columns[1], level)
-    trimmed = [inservice.service_figures(code, up, down, level)["vref"]
+    fixed = inservice.service_figures(trim.MID_CODE, columns[0], columns[1], vdd18, timing)
+    trimmed = [inservice.service_figures(code, up, down, vdd18, timing)["vref"]
                for up, down in zip(columns[2::2], columns[3::2])]
     return code, fixed, trimmed
 

@@ -11,15 +11,16 @@ TEMPS = range(0, 71, 10)
 def measurement(settings):
     # The sweep runs at the corner's vbat, so that slow and fast see their own supply as well
     # as their process. The trim reading stays at 27 C and 2.8 V, as in production.
-    macro = spice.Macro(settings, "tc")
+    macro = spice.Macro(settings, "tc", cycle=spice.BENCH_CYCLE)
+    timing = inservice.timing_of(macro)
     first = macro.run("reading", ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
                       temp=trim.READING_TEMP, stop_s=inservice.FIRST_READ_S)
     code = trim.trim_code(spice.held_at(first, inservice.FIRST_READ_S))
     jobs = [job for temp in TEMPS
-            for job in inservice.service_jobs(code, temp=temp, name=f"service_{temp}")]
+            for job in inservice.service_jobs(code, temp=temp, name=f"service_{temp}",
+                                              timing=timing)]
     columns = macro.run_all(jobs)
-    level = settings["vdd18"] / 2
-    vrefs = [inservice.service_figures(code, up, down, level)["vref"]
+    vrefs = [inservice.service_figures(code, up, down, settings["vdd18"], timing)["vref"]
              for up, down in zip(columns[0::2], columns[1::2])]
     found = {"code": code, "tc_ppm": measure.tc_box_ppm(list(TEMPS), vrefs, trim.TARGET_V)}
     found.update({f"vref_{temp}c_v": vref for temp, vref in zip(TEMPS, vrefs)})

@@ -9,7 +9,7 @@ from skaref import inservice, spice, trim  # noqa: E402
 def measurement(settings):
     # The trim is defined at 27 C and 2.8 V, so every run uses them at every corner and sample.
     # Only the process and the mismatch draw come from the run.
-    macro = spice.Macro(settings, "trim")
+    macro = spice.Macro(settings, "trim", cycle=spice.BENCH_CYCLE)
     first = macro.run("reading", ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
                       temp=trim.READING_TEMP, stop_s=inservice.FIRST_READ_S)
     untrimmed = spice.held_at(first, inservice.FIRST_READ_S)
@@ -19,7 +19,7 @@ def measurement(settings):
         print(f"vref_untrimmed_v = {untrimmed:.7g}")
         print("in_window = 0")
         raise
-    found = inservice.in_service(macro, code, settings["vdd18"] / 2, trim.READING_VBAT,
+    found = inservice.in_service(macro, code, settings["vdd18"], trim.READING_VBAT,
                                  trim.READING_TEMP)
     return {
         "vref_untrimmed_v": untrimmed,

@@ -1,5 +1,8 @@
 // Phase sequencer of the duty-cycled reference, one cycle of 500 clocks.
-module skaref_seq (
+module skaref_seq #(
+  // The product keeps 500. Benches may build a shorter cycle of at least 150 clocks (3 ms).
+  parameter int unsigned CYCLE = 500
+) (
   input  logic clk,
   input  logic en,
   output logic on,
@@ -8,8 +11,6 @@ module skaref_seq (
   output logic byp,
   output logic ready
 );
-
-  localparam int unsigned CYCLE = 500;
 
   logic       en_meta;
   logic       run;

@@ -1,7 +1,9 @@
 // Sequencer with its ports packed into one input and one output vector for d_cosim.
 `timescale 1ns / 1ps
 
-module skaref_seq_cosim (
+module skaref_seq_cosim #(
+  parameter int unsigned CYCLE = 500
+) (
   input  logic [1:0] inputs,   // clk, en
   output logic [4:0] outputs   // on, conn, smp, byp, ready
 );
@@ -12,7 +14,7 @@ module skaref_seq_cosim (
   assign {clk, en} = inputs;
   assign outputs = {on, conn, smp, byp, ready};
 
-  skaref_seq seq (
+  skaref_seq #(.CYCLE(CYCLE)) seq (
     .clk,
     .en,
     .on,

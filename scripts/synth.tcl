@@ -4,12 +4,16 @@ yosys -import
 set ::env(TMPDIR) /tmp
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# The product's cycle into build/seq; a bench's shorter cycle where SEQ_CYCLE and SEQ_OUT say
 set out build/seq
+set cycle 500
+if {[info exists ::env(SEQ_OUT)]} { set out $::env(SEQ_OUT) }
+if {[info exists ::env(SEQ_CYCLE)]} { set cycle $::env(SEQ_CYCLE) }
 file mkdir $out
 
 # READ AND MAP
 read_liberty -lib $liberty
-read_slang rtl/skaref_seq.sv
+read_slang -G CYCLE=$cycle rtl/skaref_seq.sv
 hierarchy -check -top skaref_seq
 synth -top skaref_seq -flatten
 

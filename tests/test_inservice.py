@@ -63,18 +63,21 @@ def test_bad_pairs_fail():
 
 # ONE RUN'S CYCLE
 
-def synthetic_run(drift_per_s=2e-3, window_step=1e-4, x_level=1.1705):
-    """A run with the first window from 50 to 530 us and a regular one from 10.13 to 10.15 ms.
+def synthetic_run(drift_per_s=2e-3, window_step=1e-4, x_level=1.1705, cycle_s=10e-3,
+                  stop_s=12.22e-3):
+    """A run with the first window from 50 to 530 us and a regular one 80 to 100 us after
+    cycle_s + 50 us.
 
     vref drifts by drift_per_s through every hold and steps by window_step at the regular
     window's end; X sits at x_level in the regular window.
     """
-    time = np.linspace(0, 12.22e-3, 122201)
+    window = (cycle_s + 130e-6, cycle_s + 150e-6)
+    time = np.linspace(0, stop_s, int(round(stop_s / 1e-7)) + 1)
     smp = np.where((time > 50e-6) & (time < 530e-6), 1.8, 0.0)
-    smp[(time > 10.13e-3) & (time < 10.15e-3)] = 1.8
-    vref = 1.1700 + drift_per_s * time + np.where(time > 10.15e-3, window_step, 0.0)
+    smp[(time > window[0]) & (time < window[1])] = 1.8
+    vref = 1.1700 + drift_per_s * time + np.where(time > window[1], window_step, 0.0)
     x = np.full_like(time, 1.1700)
-    x[(time > 10.13e-3) & (time < 10.15e-3)] = x_level
+    x[(time > window[0]) & (time < window[1])] = x_level
     return {"time": time, "v(vref)": vref, "v(xdut.xsh.x)": x, "v(xdut.smp)": smp}
 
 
@@ -85,6 +88,36 @@ def test_cycle_move_known_answer():
     assert move.x_window == pytest.approx(1.1705, abs=2e-6)
     assert move.distance == pytest.approx(1.1705 - (1.1700 + 2e-3 * 10.13e-3), abs=2e-6)
     assert move.first == pytest.approx(1.1700 + 2e-3 * 0.99e-3, abs=1e-7)
+
+
+def test_cycle_move_of_the_shorter_cycle_scales_the_drift():
+    run = synthetic_run(cycle_s=4e-3, stop_s=6.22e-3)
+    move = inservice.cycle_move(run, LEVEL, inservice.BENCH)
+    # the 6.4 ms by which the stretch falls short of 10 ms are added back at the late rate
+    assert move.move == pytest.approx(2e-3 * 10e-3 + 1e-4, abs=1e-8)
+    assert move.distance == pytest.approx(1.1705 - (1.1700 + 2e-3 * 4.13e-3), abs=2e-6)
+    assert move.window_s == pytest.approx(20e-6, abs=2e-7)
+    # a drift that stops before the late hold adds nothing
+    time = run["time"]
+    run["v(vref)"] = 1.1700 + 2e-3 * np.minimum(time, 2e-3) + np.where(time > 4.15e-3, 1e-4, 0)
+    move = inservice.cycle_move(run, LEVEL, inservice.BENCH)
+    assert move.move == pytest.approx(1e-4, abs=1e-8)
+
+
+def test_product_timing_rejects_a_run_of_the_shorter_cycle():
+    with pytest.raises(ValueError, match="sample window"):
+        inservice.cycle_move(synthetic_run(cycle_s=4e-3), LEVEL)
+
+
+def test_timing_follows_the_macro_cycle():
+    class Macro:
+        cycle = 200
+    assert inservice.timing_of(Macro()) is inservice.BENCH
+    Macro.cycle = 500
+    assert inservice.timing_of(Macro()) is inservice.PRODUCT
+    Macro.cycle = 150
+    with pytest.raises(RuntimeError, match="150 clocks"):
+        inservice.timing_of(Macro())
 
 
 def test_cycle_move_sign_of_the_step():

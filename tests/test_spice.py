@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import time
 import sys
 from pathlib import Path
 
@@ -83,7 +84,7 @@ def test_deck_loads_vref_and_states_its_run(tmp_path):
     assert "wrdata macro.txt v(vref) i(vbat)" in deck
     assert f".include {(tmp_path / 'h').resolve()}" in deck
     assert ".option reltol=1e-5 gmin=1e-19" in deck
-    assert "option temp=70" in deck and "tran 5e-07 0.002 0 1e-06" in deck
+    assert "option temp=70" in deck and "tran 5e-07 0.002 0 5e-06" in deck
 
 
 def test_en_rises_in_the_middle_of_a_low_half():
@@ -352,6 +353,27 @@ def test_cosim_with_a_sequencer_defined_otherwise_fails(tmp_path):
         spice.cosim_netlist(".subckt skaref_seq clk en\n.ends\n", tmp_path)
 
 
+def test_views_of_each_cycle():
+    assert spice.cycle_view(spice.SEQUENCER_GATES, 500) == Path(spice.SEQUENCER_GATES)
+    assert spice.cycle_view(spice.SEQUENCER_GATES, 100) == Path("build/seq/cycle100/skaref_seq.spice")
+
+
+def test_a_cycle_without_views_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="make netlist"):
+        spice.Macro(fresh_settings(tmp_path), "gates", cosim=False, cycle=150)
+
+
+def test_gates_of_the_shorter_cycle_replace_the_product_gates(tmp_path):
+    settings = fresh_settings(tmp_path)
+    macro = spice.Macro(settings, "gates", cosim=False, cycle=spice.GATE_CYCLE)
+    assert not macro.cosim
+    text = macro.netlist.read_text()
+    assert str((ROOT / "build/seq/cycle100/skaref_seq.spice").resolve()) in text
+    assert f'"{(ROOT / spice.SEQUENCER_GATES).resolve()}"' not in text
+    product = spice.Macro(settings, "gates", cosim=False)
+    assert product.netlist == settings["netlist"]
+
+
 def test_clock_has_every_edge():
     text = spice.clock_source(100e-6)
     values = text.replace("+", " ").replace("(", " ").replace(")", " ").split()[4:]
@@ -384,3 +406,35 @@ def test_cosim_runs_keep_the_draw(tmp_path):
         assert higher / first == pytest.approx(1.01, abs=2e-6)
         readings[seed] = first
     assert abs(readings[3] - readings[4]) > 1e-5
+
+
+# MACHINE-WIDE SLOTS
+
+def test_a_run_waits_for_a_free_core(tmp_path, monkeypatch):
+    counts = iter([spice.CORES, spice.CORES + 3, spice.CORES - 1])
+    calls = []
+
+    def busy():
+        calls.append(1)
+        return next(counts)
+
+    monkeypatch.setattr(spice, "ngspice_count", busy)
+    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
+    monkeypatch.setattr(spice, "SLOT_LOCK", tmp_path / "slots.lock")
+    process = spice.start_in_slot(["true"], tmp_path, "ngspice")
+    process.communicate()
+    assert len(calls) == 3 and process.returncode == 0
+
+
+def test_a_running_ngspice_is_seen(tmp_path):
+    (tmp_path / "wait.sp").write_text("wait\nV1 a 0 1\nR1 a 0 1\n.control\nshell sleep 2\n"
+                                      "quit\n.endc\n.end\n")
+    process = subprocess.Popen(["ngspice", "-b", "wait.sp"], cwd=tmp_path,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    try:
+        deadline = time.monotonic() + 1.5
+        while process.pid not in spice.ngspice_pids() and time.monotonic() < deadline:
+            time.sleep(0.05)
+        assert process.pid in spice.ngspice_pids()
+    finally:
+        process.wait()

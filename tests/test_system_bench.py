@@ -87,6 +87,25 @@ def test_expected_levels_follow_the_rtl():
     assert not any(clock.expected_levels(-1).values())
 
 
+def test_expected_levels_of_the_shorter_cycle():
+    levels = [clock.expected_levels(index, spice.BENCH_CYCLE) for index in range(450)]
+    on = [index for index, level in enumerate(levels) if level["on"]]
+    assert on == [*range(25), 200, 201, 202, 203, 204, 400, 401, 402, 403, 404]
+    assert [index for index, level in enumerate(levels) if level["smp"]] == [
+        *range(20), 204, 404]
+    assert not levels[199]["ready"] and levels[200]["ready"]
+
+
+def test_phases_of_the_shorter_cycle_fail_against_the_product_and_pass_against_their_own():
+    def short(index):
+        return clock.expected_levels(index, spice.BENCH_CYCLE)
+    columns = synthetic(stop=5e-3, levels=short)
+    assert clock.check_phases(columns, VDD18, cycle=spice.BENCH_CYCLE) == int(
+        (5e-3 - 50e-6) / 20e-6)
+    with pytest.raises(spice.SpiceError, match="clock 200"):
+        clock.check_phases(columns, VDD18)
+
+
 # PHASE SEQUENCE ON SYNTHETIC RUNS
 
 def synthetic(stop=10.62e-3, levels=clock.expected_levels, delays=None, glitch=None):
@@ -185,14 +204,81 @@ def test_run_that_ends_before_clock_zero_fails():
 def test_bench_runs_share_the_clock_and_stop():
     bench = load_bench()
     jobs = bench.jobs("CLOCK")
-    assert [job["name"] for job in jobs] == ["cycle", "service_up", "service_down"]
-    assert [job["step_code"] for job in jobs[1:]] == [18, 14]
+    assert [job["name"] for job in jobs] == ["gates", "cycle", "service_up", "service_down"]
+    assert [job["step_code"] for job in jobs[2:]] == [18, 14]
+    assert jobs[0]["clock"] == "CLOCK"
+    assert jobs[0]["options"] == spice.GATE_OPTIONS
+    assert jobs[0]["stop_s"] == pytest.approx(bench.CHARGE[1] + 20e-6)
+    assert jobs[1]["stop_s"] == pytest.approx(inservice.PRODUCT.stop_s + 20e-6)
+    for job in jobs[1:]:
+        assert job["clock"] != "CLOCK" and "options" not in job
+    for job in jobs[2:]:
+        assert job["stop_s"] == pytest.approx(inservice.BENCH.stop_s + 20e-6)
+        assert set(inservice.SAVES) <= set(job["saves"])
     for job in jobs:
-        assert job["clock"] == "CLOCK" and job["code"] == 16
-        assert job["stop_s"] == pytest.approx(inservice.STOP_S + 20e-6)
+        assert job["code"] == 16
         assert set(clock.PHASE_VECTORS.values()) <= set(job["saves"])
-    assert {"i(vbat)", "i(vdd18)", "v(vref)"} <= set(jobs[0]["saves"])
-    assert set(inservice.SAVES) <= set(jobs[1]["saves"])
+    assert {"i(vbat)", "i(vdd18)"} <= set(jobs[0]["saves"])
+    assert "v(vref)" in jobs[1]["saves"]
+
+
+def test_stretches_of_the_composed_current():
+    bench = load_bench()
+    period = spice.CLOCK_PERIOD_S
+    # the regular on-phase of the gates' cycle starts 100 clocks after clock 0 at 50 us
+    assert bench.REGULAR_ON_S == pytest.approx(50e-6 + 100 * period)
+    assert bench.CHARGE[0] == pytest.approx(bench.REGULAR_ON_S - 5e-6)
+    assert bench.CHARGE[1] - bench.CHARGE[0] == pytest.approx(12 * period)
+    assert bench.HOLD[1] == bench.CHARGE[0]
+    assert bench.HOLD[1] - bench.HOLD[0] == pytest.approx(64 * period)
+    # both start in the middle of a low half of the clock, whose rising edges fall at 10 us + k T
+    for edge in (*bench.CHARGE, *bench.HOLD):
+        assert (edge - spice.CLOCK_DELAY_S) % period == pytest.approx(0.75 * period)
+
+
+def gate_run(hold_a=10e-9, on_a=6e-6, early_a=50e-9, vdd18_a=20e-9, on_vdd18_a=40e-9):
+    """A gate run of the gates' cycle: vbat draws on_a while on is high and hold_a in the hold
+    before it, early_a before HOLD; vdd18 draws vdd18_a, and on_vdd18_a while on is high."""
+    bench = load_bench()
+    sparse = synthetic(stop=bench.GATE_STOP_S,
+                       levels=lambda index: clock.expected_levels(index, spice.GATE_CYCLE))
+    time = np.unique(np.concatenate([np.linspace(0, sparse["time"][-1], 200001),
+                                     sparse["time"]]))
+    columns = {name: np.interp(time, sparse["time"], values) for name, values in sparse.items()}
+    on = columns[clock.PHASE_VECTORS["on"]] > VDD18 / 2
+    columns["i(vbat)"] = -np.where(on, on_a, np.where(time < bench.HOLD[0], early_a, hold_a))
+    columns["i(vdd18)"] = -np.where(on, on_vdd18_a, vdd18_a)
+    return bench, columns
+
+
+def test_composed_current_known_answer():
+    bench, columns = gate_run()
+    found = bench.current_figures(columns, VDD18)
+    # 100 us of 10 ms on: 1 % of 6 uA and 99 % of 10 nA; vdd18 1 % of 40 nA and 99 % of 20 nA
+    assert found["i_vbat_na"] == pytest.approx(60 + 9.9, rel=2e-3)
+    assert found["i_vdd18_na"] == pytest.approx(0.4 + 19.8, rel=2e-3)
+    assert found["i_avg_na"] == pytest.approx(found["i_vbat_na"] + found["i_vdd18_na"])
+
+
+def test_composed_current_scales_with_each_stretch():
+    _, base = gate_run()
+    bench, hold = gate_run(hold_a=20e-9)
+    _, on = gate_run(on_a=12e-6)
+    base, hold, on = (bench.current_figures(columns, VDD18)["i_vbat_na"]
+                      for columns in (base, hold, on))
+    assert hold - base == pytest.approx(9.9, rel=2e-3)
+    assert on - base == pytest.approx(60, rel=2e-3)
+
+
+def test_gate_run_without_its_regular_on_phase_fails():
+    bench, columns = gate_run()
+    keep = columns["time"] < bench.REGULAR_ON_S - 1e-6
+    with pytest.raises(spice.SpiceError, match="regular on-phase"):
+        bench.current_figures({name: values[keep] for name, values in columns.items()}, VDD18)
+    bench, columns = gate_run()
+    del columns["i(vdd18)"]
+    with pytest.raises(spice.SpiceError, match=re.escape("i(vdd18)")):
+        bench.current_figures(columns, VDD18)
 
 
 def test_cycle_figures_of_a_known_run():
@@ -206,12 +292,8 @@ def test_cycle_figures_of_a_known_run():
     step = window + 10e-6
     columns["v(vref)"] = (1.17 * np.clip(time / 0.4e-3, 0, 1)
                           - slope * np.clip(time - 0.4e-3, 0, None) + 0.2e-3 * (time > step))
-    columns["i(vbat)"] = np.full(time.size, -80e-9)
-    columns["i(vdd18)"] = np.full(time.size, -20e-9)
 
     found = bench.cycle_figures(columns, 1.1697, VDD18)
-    assert found["i_avg_na"] == pytest.approx(100)
-    assert found["i_vdd18_na"] == pytest.approx(20)
     assert found["droop_mv"] == pytest.approx(slope * (window - bench.CYCLE[0]) * 1e3, rel=1e-3)
     assert found["ripple_mv"] == pytest.approx(slope * (step - bench.CYCLE[0]) * 1e3, rel=1e-3)
     # vref enters the band of 1 % around 1.1697 V at 0.3959 ms, 25.01 us after en
@@ -220,9 +302,8 @@ def test_cycle_figures_of_a_known_run():
                                                 abs=1e-4)
 
 
-def test_cycle_figures_need_the_supplies():
+def test_cycle_figures_need_vref():
     bench = load_bench()
     columns = synthetic(stop=1e-3)
-    columns["v(vref)"] = np.full(columns["time"].size, 1.17)
-    with pytest.raises(spice.SpiceError, match=re.escape("i(vbat) i(vdd18)")):
+    with pytest.raises(spice.SpiceError, match=re.escape("v(vref)")):
         bench.cycle_figures(columns, 1.17, VDD18)

@@ -48,20 +48,19 @@ def clock_source(stop_s, spacing_s=SPACING_S, name="Vclk", node="clk_s"):
 
 # PHASE SEQUENCE
 # Levels of the sequencer's outputs in each clock, after rtl/skaref_seq.sv. Clock 0 is the first
-# on clock; a cycle is 500 clocks.
-CYCLE_CLOCKS = 500
+# on clock; a cycle is 500 clocks, or the benches' shorter cycle.
 PHASE_VECTORS = {"on": "v(xdut.on)", "conn": "v(xdut.conn)", "smp": "v(xdut.smp)",
                  "byp": "v(xdut.byp)", "ready": "v(ready)"}
 EN_VECTOR = "v(en)"
 OUTPUT_DELAY_S = 1e-6  # latest output edge after the start of a clock's rising ramp
 
 
-def expected_levels(index):
+def expected_levels(index, cycle=spice.PRODUCT_CYCLE):
     """Output levels in clock index (negative before the first on clock)."""
     if index < 0:
         return dict.fromkeys(PHASE_VECTORS, False)
-    count = index % CYCLE_CLOCKS
-    if index >= CYCLE_CLOCKS:
+    count = index % cycle
+    if index >= cycle:
         return {"on": count <= 4, "conn": count in (3, 4), "smp": count == 4, "byp": False,
                 "ready": True}
     return {"on": count <= 24, "conn": count <= 23, "smp": count <= 19, "byp": count <= 23,
@@ -75,7 +74,7 @@ def first_clock_s(en_rise_s):
     return spice.CLOCK_DELAY_S + (periods + 1) * spice.CLOCK_PERIOD_S
 
 
-def check_phases(columns, vdd18, vectors=None):
+def check_phases(columns, vdd18, vectors=None, cycle=spice.PRODUCT_CYCLE):
     """Compare the sequencer's outputs in a run with the RTL, clock by clock.
 
     Every output is sampled in the middle of each clock from the one before clock 0, and each of
@@ -98,7 +97,7 @@ def check_phases(columns, vdd18, vectors=None):
         raise spice.SpiceError(f"the run ends at {time[-1]:.6g} s, before clock 0 is over")
     indices = np.arange(-1, clocks)
     middles = start + (indices + 0.5) * spice.CLOCK_PERIOD_S
-    expected = [expected_levels(index) for index in indices]
+    expected = [expected_levels(index, cycle) for index in indices]
 
     for phase, vector in vectors.items():
         wave = columns[vector]

@@ -2,22 +2,36 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from skaref import measure
+from skaref import clock, measure, spice
 
-CYCLE_S = 10e-3
+CYCLE_S = 10e-3  # the product's cycle
 # One cycle is read from the first hold to the hold after the first regular window, at the same
 # time after the end of each window (SETTLED_S), and the drift of the late hold is added over the
-# time by which that stretch falls short of a cycle. The guard settles X for about 1.5 ms after
-# every window end, and the first hold creeps unlike a regular one in that time, so read 440 us
-# after the window the bench overstated c/s by 0.13 mV at tt and 0.21 mV at slow (70 C, 2.2 V,
-# against a second regular cycle). The trim pins step in the first hold, at spice.STEP_S, before
-# the first reading.
+# time by which that stretch falls short of the product's cycle. The guard settles X for about
+# 1.5 ms after every window end, and the first hold creeps unlike a regular one in that time, so
+# read 440 us after the window the bench overstated c/s by 0.13 mV at tt and 0.21 mV at slow
+# (70 C, 2.2 V, against a second regular cycle). The trim pins step in the first hold, at
+# spice.STEP_S, before the first reading.
 SETTLED_S = 2e-3
-STOP_S = 12.2e-3
 FIRST_READ_S = 1.0e-3  # the first-cycle reading of a production test
-LATE_HOLD_S = (5e-3, 9.5e-3)  # where the drift rate of the hold is read
 STEP_CODES = 2
-SAVES = ("v(vref)", "v(xdut.xsh.x)", "v(xdut.smp)", "v(xdut.on)")
+SAVES = ("v(vref)", "v(xdut.xsh.x)", *clock.PHASE_VECTORS.values(), clock.EN_VECTOR)
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Where the runs of one sequencer cycle stop, and where they read the hold's drift rate."""
+    clocks: int
+    stop_s: float
+    late_hold_s: tuple
+
+
+# vref still creeps after the first window when the shorter cycle reads its drift rate, and that
+# rate is carried over the 6.3 ms by which the stretch falls short of 10 ms. Read in the last
+# half millisecond before on rises, it lifts c by 1 to 7 % against the product's cycle
+# (doc/bench_times.md).
+PRODUCT = Timing(spice.PRODUCT_CYCLE, 12.2e-3, (5e-3, 9.5e-3))
+BENCH = Timing(spice.BENCH_CYCLE, 6.2e-3, (3.5e-3, 4e-3))
 
 
 def step_codes(code):
@@ -36,8 +50,9 @@ class Move:
     window_s: float = 0.0    # length of the regular sample window
 
 
-def cycle_move(columns, level, stop=STOP_S, first_read=FIRST_READ_S):
-    """The Move of a run from its first two sample windows, the second before stop."""
+def cycle_move(columns, level, timing=PRODUCT, first_read=FIRST_READ_S):
+    """The Move of a run from its first two sample windows, the second before it stops."""
+    stop, late_hold = timing.stop_s, timing.late_hold_s
     for name in ("time", "v(vref)", "v(xdut.xsh.x)", "v(xdut.smp)"):
         if name not in columns:
             raise ValueError(f"the run wrote no {name}")
@@ -48,13 +63,13 @@ def cycle_move(columns, level, stop=STOP_S, first_read=FIRST_READ_S):
     rising = measure.edges(time, columns["v(xdut.smp)"], level, rising=True)
     falling = measure.edges(time, columns["v(xdut.smp)"], level, rising=False)
     if rising.size != 2 or falling.size != 2 or not (
-            rising[0] < falling[0] < first_read < LATE_HOLD_S[1] < rising[1] < falling[1]
+            rising[0] < falling[0] < first_read < late_hold[1] < rising[1] < falling[1]
             and falling[1] + SETTLED_S <= stop):
         raise ValueError(f"expected the first and one regular sample window before {stop} s, "
                          f"found rising edges {rising} and falling edges {falling}")
     start, end = falling[0] + SETTLED_S, falling[1] + SETTLED_S
-    rate = (measure.value_at(time, vref, LATE_HOLD_S[1])
-            - measure.value_at(time, vref, LATE_HOLD_S[0])) / (LATE_HOLD_S[1] - LATE_HOLD_S[0])
+    rate = (measure.value_at(time, vref, late_hold[1])
+            - measure.value_at(time, vref, late_hold[0])) / (late_hold[1] - late_hold[0])
 
     x_window = measure.window_average(time, x, rising[1], falling[1])
     before = measure.value_at(time, vref, rising[1])
@@ -93,18 +108,23 @@ def fixed_point(code, up, down, up_code, down_code):
     return {"share": share, "step": step, "offset": step / share, "vref": x_window + step / share}
 
 
-def service_jobs(code, vbat=None, temp=None, name="service", saves=SAVES, **deck):
+def service_jobs(code, vbat=None, temp=None, name="service", saves=SAVES, timing=PRODUCT,
+                 **deck):
     """The two runs of one code at one supply and temperature, as jobs of Macro.run_all."""
     up_code, down_code = step_codes(code)
     return [dict(name=f"{name}_{side}", saves=saves, code=code, step_code=step, vbat=vbat,
-                 temp=temp, stop_s=STOP_S + 20e-6, **deck)
+                 temp=temp, stop_s=timing.stop_s + 20e-6, **deck)
             for side, step in (("up", up_code), ("down", down_code))]
 
 
-def service_figures(code, columns_up, columns_down, level):
-    """Share, step, offset and in-service vref of one code from its two runs' columns."""
+def service_figures(code, columns_up, columns_down, vdd18, timing=PRODUCT):
+    """Share, step, offset and in-service vref of one code from its two runs' columns, after
+    the phase check of both runs."""
+    for columns in (columns_up, columns_down):
+        clock.check_phases(columns, vdd18, cycle=timing.clocks)
     up_code, down_code = step_codes(code)
-    up, down = cycle_move(columns_up, level), cycle_move(columns_down, level)
+    level = vdd18 / 2
+    up, down = cycle_move(columns_up, level, timing), cycle_move(columns_down, level, timing)
     found = fixed_point(code, up, down, up_code, down_code)
     found["first"] = (up.first + down.first) / 2
     found["x_window"] = found["vref"] - found["offset"]
@@ -113,7 +133,16 @@ def service_figures(code, columns_up, columns_down, level):
     return found
 
 
-def in_service(macro, code, level, vbat=None, temp=None, name="service", **deck):
+def timing_of(macro):
+    """The Timing of a Macro's sequencer cycle."""
+    for timing in (PRODUCT, BENCH):
+        if timing.clocks == macro.cycle:
+            return timing
+    raise spice.SpiceError(f"no in-service timing for a cycle of {macro.cycle} clocks")
+
+
+def in_service(macro, code, vdd18, vbat=None, temp=None, name="service", **deck):
     """The in-service figures of one code at one supply and temperature."""
-    up, down = macro.run_all(service_jobs(code, vbat, temp, name, **deck))
-    return service_figures(code, up, down, level)
+    timing = timing_of(macro)
+    up, down = macro.run_all(service_jobs(code, vbat, temp, name, timing=timing, **deck))
+    return service_figures(code, up, down, vdd18, timing)

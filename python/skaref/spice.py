@@ -1,7 +1,10 @@
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,9 +27,13 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]@#:]*)\s*=\s*({NUMBER})\s*$")
 REVERSAL = re.compile(rf"time reversal \(({NUMBER})->({NUMBER})\) in Icarus Shim VPI")
 REVERSAL_LIMIT_S = 10e-9
 
+CORES = len(os.sched_getaffinity(0))
 # runs of one bench at once, each a single-thread ngspice process; SKAREF_JOBS lowers it
-# where several benches share the machine
-MAX_WORKERS = int(os.environ.get("SKAREF_JOBS", "8"))
+MAX_WORKERS = int(os.environ.get("SKAREF_JOBS", str(CORES)))
+# Every run waits until fewer ngspice processes than cores run on the machine, whoever started
+# them, so that benches that signoff runs side by side fill idle cores and never overload them.
+SLOT_LOCK = Path(tempfile.gettempdir()) / "skaref-ngspice-slots.lock"
+SLOT_POLL_S = 0.5
 # A hang guard only. Every run is bounded by its stop time and finishes far sooner.
 HANG_GUARD_S = 3600
 
@@ -95,6 +102,10 @@ OPTIONS = "reltol=1e-5 gmin=1e-19"
 # gates' own transitions at every clock edge. reltol 1e-5 took 35 CPU minutes; 1e-4 with the
 # default trtol let the on output fall in clock 12 at fast, so trtol is 1 (doc/bench_times.md).
 GATE_OPTIONS = "reltol=1e-4 gmin=1e-19 trtol=1"
+
+# Largest time step. In hold the step grows from a few ns after each clock edge, so 5 us saves
+# about a quarter of the time points of 1 us and moved c of a two-run pair by 0.3 %.
+TMAX_S = 5e-6
 
 # 1 pF MOS gate on vref
 VREF_LOAD = "XMload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58"
@@ -200,24 +211,43 @@ SEQUENCER_GATES = "build/seq/skaref_seq.spice"
 SEQUENCER_COSIM = "build/cosim/skaref_seq_cosim.spice"
 COSIM_IMAGE = "skaref_seq_cosim.vvp"
 
+# The product's cycle, and the shorter ones that the benches build from the same RTL (Makefile):
+# BENCH_CYCLE for the in-service runs through d_cosim, GATE_CYCLE for the gate run of the system
+# bench. Their views lie in a folder cycleN beside the product's.
+PRODUCT_CYCLE = 500
+BENCH_CYCLE = 200
+GATE_CYCLE = 100
 
-def cosim_netlist(netlist_text, root="."):
-    """The netlist with the sequencer's gates replaced by its d_cosim view of the same RTL."""
-    cosim = (Path(root) / SEQUENCER_COSIM).resolve()
-    if not cosim.is_file():
-        raise SpiceError(f"{cosim} does not exist; build it with make netlist")
+
+def cycle_view(path, cycle):
+    """The path of a sequencer view built for cycle clocks."""
+    if cycle == PRODUCT_CYCLE:
+        return Path(path)
+    return Path(path).parent / f"cycle{cycle}" / Path(path).name
+
+
+def swap_include(netlist_text, view, root="."):
+    """The netlist with its include of the sequencer's gates replaced by the view's."""
+    view = (Path(root) / view).resolve()
+    if not view.is_file():
+        raise SpiceError(f"{view} does not exist; build it with make netlist")
     lines = netlist_text.splitlines()
     hits = [index for index, line in enumerate(lines)
             if line.strip().lower().startswith(".include") and SEQUENCER_GATES in line]
     if len(hits) != 1:
         raise SpiceError(f"{len(hits)} includes of {SEQUENCER_GATES} in the netlist, expected one")
-    lines[hits[0]] = f'.include "{cosim}"'
+    lines[hits[0]] = f'.include "{view}"'
     return "\n".join(lines) + "\n"
+
+
+def cosim_netlist(netlist_text, root="."):
+    """The netlist with the sequencer's gates replaced by its d_cosim view of the same RTL."""
+    return swap_include(netlist_text, SEQUENCER_COSIM, root)
 
 
 def macro_deck(title, header, netlist, parents=(), code=MID_CODE, saves=("v(vref)",),
                stop_s=1.2e-3, vbat=None, temp=27, step_code=None, data="macro.txt",
-               options=OPTIONS, tstep=0.5e-6, tmax=1e-6, clock=None, en=None, vdd18=None):
+               options=OPTIONS, tstep=0.5e-6, tmax=TMAX_S, clock=None, en=None, vdd18=None):
     """The whole-macro deck.
 
     clock is the clock source's text, by default clock_source(); en and vdd18 are the waves
@@ -244,6 +274,37 @@ def benign_reversal(line):
     return bool(match) and float(match.group(1)) - float(match.group(2)) <= REVERSAL_LIMIT_S
 
 
+def ngspice_pids():
+    """Process ids of the ngspice processes running on the machine."""
+    found = set()
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                if (entry / "comm").read_text().strip() == "ngspice":
+                    found.add(int(entry.name))
+            except OSError:
+                pass
+    return found
+
+
+def ngspice_count():
+    return len(ngspice_pids())
+
+
+def start_in_slot(command, folder, program):
+    """Start command once fewer ngspice processes than cores are running."""
+    while True:
+        with open(SLOT_LOCK, "a") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if program != "ngspice" or ngspice_count() < CORES:
+                try:
+                    return subprocess.Popen(command, cwd=folder, text=True,
+                                            stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+                except OSError as error:
+                    raise SpiceError(f"cannot start {program}: {error}") from error
+        time.sleep(SLOT_POLL_S)
+
+
 def run_deck(folder, deck_text, data, temp=None, program="ngspice"):
     """Run one deck in batch in its own folder and return the columns it wrote.
 
@@ -252,19 +313,19 @@ def run_deck(folder, deck_text, data, temp=None, program="ngspice"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text)
+    process = start_in_slot([program, "-b", "-n", "run.sp"], folder, program)
     try:
-        result = subprocess.run([program, "-b", "-n", "run.sp"], cwd=folder, text=True,
-                                capture_output=True, timeout=HANG_GUARD_S, check=False)
-    except OSError as error:
-        raise SpiceError(f"cannot start {program}: {error}") from error
+        stdout, stderr = process.communicate(timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
         raise SpiceError(f"{folder}: still running after {HANG_GUARD_S} s") from None
-    log = result.stdout + result.stderr
+    log = stdout + stderr
     (folder / "run.log").write_text(log)
     failures = [line for line in log.splitlines()
                 if FAILURE.search(line) and not benign_reversal(line)]
-    if result.returncode != 0 or failures:
-        raise SpiceError(f"{folder}: exit {result.returncode}: " + " | ".join(failures[:5]))
+    if process.returncode != 0 or failures:
+        raise SpiceError(f"{folder}: exit {process.returncode}: " + " | ".join(failures[:5]))
     if temp is not None:
         stated = [float(match.group(1)) for match in re.finditer(
             rf"analysis at TEMP = ({NUMBER})", log)]
@@ -299,19 +360,25 @@ class Macro:
 
     By default the sequencer is taken through its d_cosim view of the same RTL. Icarus cannot
     start twice in one ngspice process, so every run is its own batch process, and the
-    header's seed gives each of them the same mismatch draw.
+    header's seed gives each of them the same mismatch draw. A cycle other than the product's
+    takes the views of the same RTL built for it, gates or d_cosim.
     """
 
-    def __init__(self, settings, title, cells="cells", cosim=True):
+    def __init__(self, settings, title, cells="cells", cosim=True, cycle=PRODUCT_CYCLE):
         self.settings = settings
         self.title = title
+        self.cycle = cycle
         netlist_text = settings["netlist"].read_text()
         self.parents = macro_parents(netlist_text, cells)
         self.netlist = settings["netlist"]
-        self.cosim = cosim and SEQUENCER_GATES in netlist_text
+        gates = SEQUENCER_GATES in netlist_text
+        self.cosim = cosim and gates
         if self.cosim:
-            self.netlist = settings["dir"] / "netlist_cosim.spice"
+            self.netlist = settings["dir"] / f"netlist_cosim{cycle}.spice"
             self.netlist.write_text(cosim_netlist(netlist_text))
+        elif gates and cycle != PRODUCT_CYCLE:
+            self.netlist = settings["dir"] / f"netlist_gates{cycle}.spice"
+            self.netlist.write_text(swap_include(netlist_text, cycle_view(SEQUENCER_GATES, cycle)))
 
     def run(self, name, saves, code=MID_CODE, vbat=None, temp=None, **deck):
         """One transient in the folder name; returns its columns."""
@@ -319,7 +386,7 @@ class Macro:
         folder.mkdir(parents=True, exist_ok=True)
         if self.cosim:
             # the d_cosim view names its image relative to the run's folder
-            image = (Path(SEQUENCER_COSIM).parent / COSIM_IMAGE).resolve()
+            image = cycle_view(Path(SEQUENCER_COSIM).parent / COSIM_IMAGE, self.cycle).resolve()
             if not image.is_file():
                 raise SpiceError(f"{image} does not exist; build it with make netlist")
             link = folder / COSIM_IMAGE

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
-module skaref_seq_tb;
+module skaref_seq_tb #(
+  parameter int CYCLE = 500             // clocks, the product's or a bench's shorter cycle
+);
 
   localparam real PERIOD = 20_000.0;   // ns, 50 kHz
-  localparam int  CYCLE  = 500;
   localparam int  SHOWN  = 20;         // mismatches printed in full
 
   logic clk = 1'b1;
@@ -13,7 +14,7 @@ module skaref_seq_tb;
   int failures;
   bit checking;
 
-  skaref_seq dut (.clk, .en, .on, .conn, .smp, .byp, .ready);
+  skaref_seq #(.CYCLE(CYCLE)) dut (.clk, .en, .on, .conn, .smp, .byp, .ready);
 
   // rising edges at every multiple of 20 us
   always #(PERIOD / 2.0) clk = ~clk;

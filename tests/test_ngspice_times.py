@@ -1,0 +1,38 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "ngspice_times.py"
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("ngspice_times", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_runs_are_summed_by_bench_and_point():
+    times = load()
+    records = [
+        {"folder": "/x/build/signoff/skaref/spec/tc/slow/service_0_up", "first": 10, "last": 70,
+         "cpu": 55.0},
+        {"folder": "/x/build/signoff/skaref/spec/tc/slow/service_0_down", "first": 12, "last": 90,
+         "cpu": 61.5},
+        {"folder": "/x/build/signoff/skaref/spec/tc/fast/reading", "first": 5, "last": 9,
+         "cpu": 3.0},
+        {"folder": "/tmp/elsewhere", "first": 0, "last": 2, "cpu": 1.0},
+    ]
+    rows = {(row["bench"], row["point"]): row for row in times.summary(records)}
+    assert rows[("tc", "slow")] == {"bench": "tc", "point": "slow", "runs": 2, "cpu_s": 116.5,
+                                    "wall_s": 80}
+    assert rows[("tc", "fast")]["cpu_s"] == pytest.approx(3.0)
+    assert rows[("other", "/tmp/elsewhere")]["runs"] == 1
+
+
+def test_a_live_process_is_read(tmp_path):
+    times = load()
+    runs = {}
+    times.sample(runs, 0.0)
+    assert all(record["cpu"] >= 0 for record in runs.values())
