@@ -24,7 +24,7 @@ $(SEQ_SHORT)/skaref_seq.json: rtl/skaref_seq.sv scripts/synth.tcl
 	mkdir -p $(SEQ_SHORT)
 	SEQ_OUT=$(SEQ_SHORT) SEQ_CYCLE=$(GATE_CYCLE) yosys -q -c scripts/synth.tcl > $(SEQ_SHORT)/synth.log
 
-$(SEQ)/%skaref_seq.spice: $(SEQ)/%skaref_seq.json python/skaref/hdnetlist.py
+$(SEQ_NETLIST) $(SEQ_SHORT)/skaref_seq.spice: %/skaref_seq.spice: %/skaref_seq.json python/skaref/hdnetlist.py
 	$(PYTHON) -m skaref.hdnetlist $< $@ --top skaref_seq --ports "clk en on conn smp byp ready"
 
 # Short whole-macro runs may co-simulate the same RTL through d_cosim
