@@ -196,13 +196,22 @@ def macro_runs(settings):
     reading = macro.run("reading", ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
                         temp=trim.READING_TEMP, stop_s=inservice.FIRST_READ_S)
     code = trim.trim_code(spice.held_at(reading, inservice.FIRST_READ_S))
-    jobs = inservice.service_jobs(trim.MID_CODE, name="fixed16", timing=timing)
+    # Where the trim keeps code 16, the trimmed pair at the corner's vbat is the fixed-point pair.
+    pairs = {(trim.MID_CODE, settings["vdd"]): "fixed16"}
+    jobs = inservice.service_jobs(trim.MID_CODE, vbat=settings["vdd"], name="fixed16",
+                                  timing=timing)
     for vbat in VBATS:
-        jobs += inservice.service_jobs(code, vbat=vbat, name=f"service_{vbat}", timing=timing)
-    columns = macro.run_all(jobs)
-    fixed = inservice.service_figures(trim.MID_CODE, columns[0], columns[1], vdd18, timing)
-    trimmed = [inservice.service_figures(code, up, down, vdd18, timing)["vref"]
-               for up, down in zip(columns[2::2], columns[3::2])]
+        if (code, vbat) not in pairs:
+            pairs[code, vbat] = f"service_{vbat}"
+            jobs += inservice.service_jobs(code, vbat=vbat, name=pairs[code, vbat], timing=timing)
+    runs = dict(zip((job["name"] for job in jobs), macro.run_all(jobs)))
+
+    def figures(code, name):
+        return inservice.service_figures(code, runs[f"{name}_up"], runs[f"{name}_down"], vdd18,
+                                         timing)
+
+    fixed = figures(trim.MID_CODE, "fixed16")
+    trimmed = [figures(code, pairs[code, vbat])["vref"] for vbat in VBATS]
     return code, fixed, trimmed
 
 

@@ -38,12 +38,15 @@ def cases(stop_s=STOP_S):
                   (LOSS_S, "{vdd18}"), (LOSS_S + 10e-6, 0),
                   (RESTART_S, 0), (RESTART_S + EDGE_S, "{vdd18}"))
     running = clock.clock_source(stop_s)
+    options = spice.SPARSE_OPTIONS
     return [
         dict(name="supply_loss", saves=SAVES, stop_s=stop_s, clock=running, en=en_lost,
-             vdd18=supply_loss),
-        dict(name="en_drop", saves=SAVES, stop_s=stop_s, en=en_pulse, clock_stop_s=None),
-        dict(name="clock_on", saves=SAVES, stop_s=RETURN_S, clock_stop_s=LOSS_S),
-        dict(name="clock_hold", saves=SAVES, stop_s=1.2e-3, clock_stop_s=HOLD_STOP_S),
+             vdd18=supply_loss, options=options),
+        dict(name="en_drop", saves=SAVES, stop_s=stop_s, en=en_pulse, clock_stop_s=None,
+             options=options),
+        dict(name="clock_on", saves=SAVES, stop_s=RETURN_S, clock_stop_s=LOSS_S, options=options),
+        dict(name="clock_hold", saves=SAVES, stop_s=1.2e-3, clock_stop_s=HOLD_STOP_S,
+             options=options),
     ]
 
 

@@ -96,12 +96,17 @@ RAMP_S = 5e-6  # of vbat and vdd18 from zero
 STEP_S = 0.75e-3
 
 # Tolerances of every whole-macro run. A held vref reads microvolt moves over 10 ms, so gmin is
-# far below the default 1e-12 S, which reads as tens of fA into an 11 pF node.
-OPTIONS = "reltol=1e-5 gmin=1e-19"
+# far below the default 1e-12 S, which reads as tens of fA into an 11 pF node. The KLU solver
+# gave the same c within 0.1 % in a fifth less time (doc/bench_times.md).
+OPTIONS = "reltol=1e-5 gmin=1e-19 klu"
+# The modes bench's runs lose vdd18 or the bias, which leaves nodes held by gmin alone. Across a
+# vdd18 loss KLU moved vref by 0.74 mV where the default solver read 0.19 mV, so those runs keep
+# the default solver (doc/bench_times.md).
+SPARSE_OPTIONS = "reltol=1e-5 gmin=1e-19"
 # The system bench's run with the sequencer's gates in transistors, which steps through the
 # gates' own transitions at every clock edge. reltol 1e-5 took 35 CPU minutes; 1e-4 with the
 # default trtol let the on output fall in clock 12 at fast, so trtol is 1 (doc/bench_times.md).
-GATE_OPTIONS = "reltol=1e-4 gmin=1e-19 trtol=1"
+GATE_OPTIONS = "reltol=1e-4 gmin=1e-19 trtol=1 klu"
 
 # Largest time step. In hold the step grows from a few ns after each clock edge, so 5 us saves
 # about a quarter of the time points of 1 us and moved c of a two-run pair by 0.3 %.

@@ -14,7 +14,13 @@ module skaref_seq_tb #(
   int failures;
   bit checking;
 
-  skaref_seq #(.CYCLE(CYCLE)) dut (.clk, .en, .on, .conn, .smp, .byp, .ready);
+  // The product's cycle takes the module as it is, so that the routed netlist, which has no
+  // parameter, fits the same bench.
+  if (CYCLE == 500) begin : product
+    skaref_seq dut (.clk, .en, .on, .conn, .smp, .byp, .ready);
+  end else begin : shorter
+    skaref_seq #(.CYCLE(CYCLE)) dut (.clk, .en, .on, .conn, .smp, .byp, .ready);
+  end
 
   // rising edges at every multiple of 20 us
   always #(PERIOD / 2.0) clk = ~clk;

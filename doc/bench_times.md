@@ -2,10 +2,11 @@
 
 ## Tolerances of the whole-macro runs
 
-Every whole-macro run (system, fixed, trim, tc, line, modes) uses reltol 1e-5 and gmin 1e-19 S
-(python/skaref/spice.py, OPTIONS), default abstol and vntol, a time step of at most 1 us, and
-starts from every node at zero with both rails ramping up in 5 us while en is low. The hold and
-order benches use their own options, stated in the decks (hold: reltol 1e-6, gmin 1e-19).
+Every whole-macro run (system, fixed, trim, tc, line, modes, model) uses reltol 1e-5 and gmin
+1e-19 S (python/skaref/spice.py, OPTIONS), default abstol and vntol, a time step of at most 5 us
+(TMAX_S), and starts from every node at zero with both rails ramping up in 5 us while en is low.
+The hold and order benches use their own options, stated in the decks (hold: reltol 1e-6, gmin
+1e-19).
 
 Convergence of the fixed point, the figure that 1/s multiplies most, was checked once at tt,
 code 16, with the hold stage as committed and the guard of the first landing (runs of
@@ -16,6 +17,19 @@ code 16, with the hold stage as committed and the guard of the first landing (ru
 | 1e-5, 1e-19 (the benches) | 2.700 % | +6.50 uV | +0.241 mV |
 | 1e-5, 1e-22 | 2.700 % | +6.50 uV | +0.241 mV |
 | 1e-6, 1e-22 | 2.700 % | +6.48 uV | +0.240 mV |
+
+The largest step was 1 us until the benches moved to the shorter cycle. In hold the step grows
+from a few ns after every clock edge by doubling, so with 1 us it reached the limit after about 13
+steps and took 23 time points a half period, and with 5 us it takes 17. One two-run pair of the
+shorter cycle (tt, 70 C, 3.2 V, code 16, scratch copies of the fixed bench's decks of 2026-12-23)
+was run at both limits, at once on the same machine:
+
+| largest step | s | c | fixed point | time points of one run | CPU time of one run |
+|---|---|---|---|---|---|
+| 1 us | 2.3081 % | +8.709 uV | +0.3773 mV | 20,348 | 55 s |
+| 5 us | 2.3077 % | +8.737 uV | +0.3786 mV | 16,903 | 46 s |
+
+The same pair at reltol 1e-4 read c as +11.31 uV (+30 %), so the in-service runs stay at 1e-5.
 
 The system bench's run with the sequencer's gates uses reltol 1e-4 and trtol 1 with the same gmin
 (python/skaref/spice.py, GATE_OPTIONS). Its figures were checked once at tt on the extracted
@@ -57,6 +71,92 @@ The model bench's operating points of the core (sensitivities of a few microvolt
 1e-6. At tt they were compared once against the default reltol 1e-3 (scratch runs of 2026-12-23):
 every sensitivity, the EA offset gain (11.744) and the untrimmed sigma (1.6290 %) agreed in all
 printed digits.
+
+## Shorter cycles
+
+The product's sequencer counts 500 clocks a cycle. rtl/skaref_seq.sv takes the cycle as a
+parameter, and `make netlist` builds two more views of the same RTL for the benches: a 200-clock
+cycle (4 ms) through d_cosim for every in-service run, and a 100-clock cycle (2 ms) in gates for
+the system bench's current. The logic bench checks the RTL at 500, 200 and 100 clocks against its
+reference model, and every in-service run and gate run is checked clock by clock against the RTL
+at its own cycle (python/skaref/clock.py). The system bench still runs one whole product cycle
+(12.2 ms through d_cosim) for ripple, droop and start-up, and the modes bench keeps the product's
+cycle.
+
+### In-service runs
+
+The two-run method reads one cycle from 2 ms after the first window to 2 ms after the first
+regular window. With 200 clocks that stretch is 2.6 ms long instead of 9.6 ms, and the drift of
+the first hold, read from 3.5 to 4.0 ms (just before on rises), is carried over the 7.4 ms that
+are missing (python/skaref/inservice.py, BENCH). A run stops at 6.2 ms instead of 12.2 ms.
+
+vref still creeps after the first window when that rate is read: at tt, 27 C it falls from
+0.68 uV/ms 0.5 to 1.5 ms after the window to 0.11, 0.03 and 0.004 uV/ms 1.5, 2.5 and 4.5 to 9 ms
+after it (the system bench's full-cycle in-service runs of 2026-12-23). A 150-clock cycle (3 ms)
+would read 0.107 uV/ms and add 0.70 uV to c against 0.08 uV of true drift, 8 % of c at tt, 27 C,
+which is why the benches take 200 clocks.
+
+The fixed bench was run at every corner and all four of its temperature and supply ends with both
+cycles (`signoff sim signoff/skaref.toml fixed --corner C` of 2026-12-23, the product's cycle on
+commit 84fc4ee, the 200-clock cycle on the same circuits with a largest step of 1 us). The
+200-clock figures below apply the committed read of the drift rate (3.5 to 4.0 ms) to those
+waveforms. Each pair reads s, c and the fixed point c/s as product cycle / 200-clock cycle:
+
+| corner | temperature, vbat | s, % | c, uV | change of c | fixed point, mV | change |
+|---|---|---|---|---|---|---|
+| tt | 0 C, 2.2 V | 3.046 / 3.051 | 9.712 / 9.905 | +2.0 % | 0.3189 / 0.3247 | +0.0058 |
+| tt | 0 C, 3.2 V | 4.017 / 4.021 | 11.676 / 11.799 | +1.1 % | 0.2907 / 0.2934 | +0.0027 |
+| tt | 70 C, 2.2 V | 1.797 / 1.803 | 6.245 / 6.676 | +6.9 % | 0.3474 / 0.3703 | +0.0229 |
+| tt | 70 C, 3.2 V | 2.302 / 2.308 | 8.281 / 8.631 | +4.2 % | 0.3596 / 0.3740 | +0.0143 |
+| slow | 0 C, 2.2 V | 2.576 / 2.581 | 7.917 / 8.118 | +2.5 % | 0.3073 / 0.3145 | +0.0072 |
+| slow | 0 C, 3.2 V | 3.405 / 3.410 | 9.948 / 10.141 | +1.9 % | 0.2922 / 0.2974 | +0.0052 |
+| slow | 70 C, 2.2 V | 1.614 / 1.619 | 5.612 / 5.989 | +6.7 % | 0.3477 / 0.3699 | +0.0222 |
+| slow | 70 C, 3.2 V | 2.062 / 2.067 | 7.159 / 7.464 | +4.3 % | 0.3472 / 0.3611 | +0.0139 |
+| fast | 0 C, 2.2 V | 3.564 / 3.571 | 12.010 / 12.235 | +1.9 % | 0.3370 / 0.3426 | +0.0057 |
+| fast | 0 C, 3.2 V | 4.688 / 4.694 | 13.815 / 14.006 | +1.4 % | 0.2947 / 0.2984 | +0.0037 |
+| fast | 70 C, 2.2 V | 1.930 / 1.936 | 7.216 / 7.684 | +6.5 % | 0.3738 / 0.3969 | +0.0230 |
+| fast | 70 C, 3.2 V | 2.495 / 2.498 | 9.585 / 9.977 | +4.1 % | 0.3841 / 0.3994 | +0.0152 |
+
+c agrees within 7 % at every end, against the 10 % allowed, and always reads high, so every
+in-service vref, and the fixed point, reads 0.003 to 0.023 mV higher than with the product's
+cycle. Reading the rate from 3.0 to 4.0 ms instead gave +1.3 to +8.5 %. The fixed point's change
+with vbat at one temperature, which the in-service line regulation sees, moved by at most
+0.009 mV over the 1 V.
+
+### Composed average current
+
+The gate run of 100 clocks covers the first cycle and one regular on-phase. The charge of the
+regular on-phase with its window end and the core's turn-off is taken over 12 clocks from a
+quarter clock before on rises, and the hold current over the 64 clocks before that (0.765 to
+2.045 ms) stands for the rest of the 10 ms cycle, each rail on its own (benches/system.py).
+Both stretches start and end in the middle of a low half of the clock. The full 12.2 ms gate run
+of the product's cycle, the composition applied to that same run, and the bench as committed,
+all at tt with the extracted skaref_sh (runs of 2026-12-23):
+
+| run | i_vbat_na | i_vdd18_na | i_avg_na | CPU time of the gate run |
+|---|---|---|---|---|
+| product's cycle, average over 2.2 to 12.2 ms (commit 84fc4ee) | 84.541 | 15.666 | 100.207 | 39 min |
+| the same run, composed with its hold of 8.745 to 10.045 ms | 84.535 | 15.679 | 100.215 | |
+| the same run, composed with its hold of 0.765 to 2.045 ms | 84.563 | 15.771 | 100.334 | |
+| 200-clock gates, composed (scratch) | 84.640 | 15.439 | 100.079 | 14 min |
+| 100-clock gates, composed (`make`, the bench) | 84.745 | 15.533 | 100.279 | 7 min |
+
+The bench reads 0.07 % above the full run, against the 1 % allowed. The 100-clock gates hold 5
+fewer cells than the product's, and the hold current of the counter's first 100 counts reads
+0.1 nA of vdd18 above its late counts; both are inside that difference. `make`, which runs the
+system bench at tt, took 417 s on 8 cores. Its other figures against the full run's: t_start_ms
+0.16544 / 0.16546, ripple_mv 0.52417 / 0.52379, droop_mv 0.024004 / 0.024421, vref_v 1.170066 /
+1.1701, fixed_point_mv 0.3308 / 0.3222 (the in-service runs of the 200-clock cycle).
+
+## Runs on every core
+
+signoff starts a bench command on each core. Each ngspice run that a bench command starts waits
+until fewer ngspice processes than cores run on the machine, counted from /proc under a lock
+file (python/skaref/spice.py, start_in_slot), and each command may run as many at once as there
+are cores. A bench with many runs (tc has seventeen a corner) so fills the cores that the other
+benches leave idle, and the machine never holds more runs than cores from the benches' side.
+Deck benches are started by signoff itself and are not held back, and their runs are counted.
+`make signoff` no longer sets SKAREF_JOBS=1.
 
 ## Wall times
 
