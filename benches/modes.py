@@ -37,16 +37,18 @@ def cases(stop_s=STOP_S):
     en_lost = pwl((0, 0), (spice.EN_RISE_S, 0), (spice.EN_RISE_S + EDGE_S, "{vdd18}"),
                   (LOSS_S, "{vdd18}"), (LOSS_S + 10e-6, 0),
                   (RESTART_S, 0), (RESTART_S + EDGE_S, "{vdd18}"))
+    # Every run keeps the default solver and a largest step of 1 us, as before the other benches
+    # moved to KLU and 5 us: the core's turn-off is read at the run's time points, and KLU moved
+    # vref across the vdd18 loss (doc/bench_times.md).
     running = clock.clock_source(stop_s)
-    options = spice.SPARSE_OPTIONS
+    options = dict(options=spice.SPARSE_OPTIONS, tmax=1e-6)
     return [
         dict(name="supply_loss", saves=SAVES, stop_s=stop_s, clock=running, en=en_lost,
-             vdd18=supply_loss, options=options),
+             vdd18=supply_loss, **options),
         dict(name="en_drop", saves=SAVES, stop_s=stop_s, en=en_pulse, clock_stop_s=None,
-             options=options),
-        dict(name="clock_on", saves=SAVES, stop_s=RETURN_S, clock_stop_s=LOSS_S, options=options),
-        dict(name="clock_hold", saves=SAVES, stop_s=1.2e-3, clock_stop_s=HOLD_STOP_S,
-             options=options),
+             **options),
+        dict(name="clock_on", saves=SAVES, stop_s=RETURN_S, clock_stop_s=LOSS_S, **options),
+        dict(name="clock_hold", saves=SAVES, stop_s=1.2e-3, clock_stop_s=HOLD_STOP_S, **options),
     ]
 
 

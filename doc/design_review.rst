@@ -6,7 +6,8 @@ worst corner. Each finding below is a case that broke the plan as first written.
 the case, how much it mattered, what we changed and the run that shows the change. A second
 reading of the plan added cases 13 to 15. Cases 16 to 23 were measured on the first whole
 macro, and cases 24 to 28 came from a reading of the revised plan with a few single-device
-operating points; the plan was revised for all of them.
+operating points; the plan was revised for all of them. Case 33 came from a reading of the plan
+past the specification against the CI time.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +202,12 @@ operating points; the plan was revised for all of them.
      - A cascoded guard, and S1's NMOS half at l = 1 so that its leak into the collapsed vcore no
        longer loads the guard.
      - guard at three corners and four crossings: offset at most 0.21 mV, change at most 0.16 mV
+   * - 33
+     - tc ran sixteen 12.2 ms in-service runs a corner one after another, about 34 minutes a corner
+       alone, and fixed, line and model about eight each, so CI took 71 minutes and 472 CPU
+       minutes, and composing the current alone could not bring it under 40 minutes.
+     - risks CI time
+     - Each bench's time was summed first. The in-service runs take a 200-clock cycle of the same
+       RTL (c within 7 % of the product's cycle at 12 ends), the current is composed from a
+       100-clock gate run (0.07 % from the full run), and runs fill every free core.
+     - doc/bench_times.md, with the CI run's time by bench and corner

@@ -100,8 +100,7 @@ STEP_S = 0.75e-3
 # gave the same c within 0.1 % in a fifth less time (doc/bench_times.md).
 OPTIONS = "reltol=1e-5 gmin=1e-19 klu"
 # The modes bench's runs lose vdd18 or the bias, which leaves nodes held by gmin alone. Across a
-# vdd18 loss KLU moved vref by 0.74 mV where the default solver read 0.19 mV, so those runs keep
-# the default solver (doc/bench_times.md).
+# vdd18 loss KLU moved vref by 0.74 mV where the default solver read 0.19 mV.
 SPARSE_OPTIONS = "reltol=1e-5 gmin=1e-19"
 # The system bench's run with the sequencer's gates in transistors, which steps through the
 # gates' own transitions at every clock edge. reltol 1e-5 took 35 CPU minutes; 1e-4 with the

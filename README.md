@@ -141,6 +141,9 @@ Everything not met or not built is in `signoff/pending`. In short:
 - The model's trim yield is 98 % against the 99 % stretch row: 4 of its 200 draws fall beyond the
   trim's reach with the committed core's spread.
 
-The whole-macro benches other than the system bench's cycle and the vdd18 loss of the modes
-bench take the sequencer's RTL through d_cosim, one ngspice process a run, because a 12.2 ms run
-with its gates in transistors costs about 25 CPU minutes even at reltol 1e-4.
+The whole-macro benches take the sequencer's RTL through d_cosim, one ngspice process a run,
+except for the system bench's current and the vdd18 loss of the modes bench, which need its gates
+in transistors at about 4 CPU seconds a clock. The in-service runs use a 200-clock cycle of the
+same RTL, with the hold's drift carried over to the product's 10 ms, and the system bench composes
+the average current from a 100-clock gate run. Both were compared against the product's cycle
+before they were adopted (doc/bench_times.md).

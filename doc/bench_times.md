@@ -31,6 +31,28 @@ was run at both limits, at once on the same machine:
 
 The same pair at reltol 1e-4 read c as +11.31 uV (+30 %), so the in-service runs stay at 1e-5.
 
+Every whole-macro run uses the KLU solver (`klu` in OPTIONS and GATE_OPTIONS) except the modes
+bench's. Each pair below ran the same deck with the default solver (Sparse 1.3) and with KLU, at
+once on the same machine (scratch copies of 2026-12-23 at tt, 27 C unless stated, extracted
+skaref_sh):
+
+| run | default solver | KLU | CPU time, default / KLU |
+|---|---|---|---|
+| in-service pair of the 200-clock cycle, 70 C, 3.2 V, code 16: s, c, fixed point | 2.3077 %, +8.660 uV, +0.3753 mV | 2.3077 %, +8.654 uV, +0.3750 mV | 39 s / 31.5 s a run |
+| gate run of the 100-clock cycle: i_vbat_na, i_vdd18_na | 84.7455, 15.5334 | 84.7454, 15.5332 | about 400 s / 354 s |
+| settle deck (five runs): settle_mv, vcore_dc_v, settle_offset_mv | 0.036, 1.16966, 0.228 | 0.036, 1.16966, 0.228 | 63 s / 53 s |
+| modes bench's vdd18 loss: vref moved until vdd18 returns (lost_held_mv) | 0.192 mV | 0.740 mV | 372 s / 282 s |
+
+The vdd18 loss disagrees. The two part 10 to 20 us after vdd18 starts to fall, while the sample
+window closes with the shifted phases falling and the sequencer's gates losing their rail, and with
+vdd18 gone many nodes are held by gmin (1e-19 S) alone. The default solver gives 0.192 mV with a
+largest step of 1 us and 0.193 mV with 5 us, and KLU gives 0.740 mV with 1 us and 0.707 mV with 5
+us; KLU at reltol 1e-4 with trtol 1 gave 0.192 mV again. We have not found which is right. Both are
+under the row's 1 mV, and the modes bench keeps the default solver (SPARSE_OPTIONS), which gave the
+figures of every earlier run. The settle deck sets `.option klu` itself; its mismatch sample 9,
+whose core relaxes instead of settling, read 287 mV with the default solver and 54 mV with KLU, a
+different phase of the same relaxation.
+
 The system bench's run with the sequencer's gates uses reltol 1e-4 and trtol 1 with the same gmin
 (python/skaref/spice.py, GATE_OPTIONS). Its figures were checked once at tt on the extracted
 skaref_sh against reltol 1e-5 (two `signoff sim signoff/skaref.toml system --corner tt` runs of
@@ -147,6 +169,14 @@ fewer cells than the product's, and the hold current of the counter's first 100 
 system bench at tt, took 417 s on 8 cores. Its other figures against the full run's: t_start_ms
 0.16544 / 0.16546, ripple_mv 0.52417 / 0.52379, droop_mv 0.024004 / 0.024421, vref_v 1.170066 /
 1.1701, fixed_point_mv 0.3308 / 0.3222 (the in-service runs of the 200-clock cycle).
+
+## Mismatch samples of the settle deck
+
+The settle deck runs five 1.2 ms transients at a corner: the cold start that core_settle reads,
+and four with a 3-sigma EA offset of either sign, at the corner's temperature and at 0 C, for
+core_settle_offset and core_start_offset. Those two rows are judged at the corners only, so in a
+mismatch sample (MC_MM_SWITCH = 1 in the header) the deck stops after the first transient. The
+30 samples of core_settle_mismatch then cost one run each instead of five.
 
 ## Runs on every core
 

@@ -367,3 +367,36 @@ Each entry is a design failure that we met on the way, with its cause and the fi
 - Cause: en is asynchronous and its release sat on the falling edge that clocks run.
 - Fix: en has an input delay of 0 and its paths are false paths. Every register that en clears
   holds its value until run rises, and run gives the synchroniser's first stage 10 us to resolve.
+
+## CI over its CPU budget
+
+- Seen: the clean-clone CI run of commit 84fc4ee took 71 minutes on 8 cores and 472 CPU minutes,
+  against 40 minutes and 180 CPU minutes, so a 2-core machine could not have passed it in its
+  120 minutes.
+- Cause: about 190 in-service runs a CI run each simulated 12.2 ms, most of it the first hold at
+  23 time points a half clock; the system bench's gate run took 35 to 40 CPU minutes a corner at
+  about 250 time points a clock; the settle deck ran its four EA offset transients in each of its
+  30 mismatch samples, which no row reads; and under SKAREF_JOBS=1 tc's seventeen runs a corner
+  followed one another while other cores were idle.
+- Fix: the in-service runs take a 200-clock cycle of the same RTL, the average current is composed
+  from a 100-clock gate run, the largest step is 5 us, the whole-macro runs use KLU, the settle
+  deck's samples stop after their first transient, and every run waits for a free core instead of
+  each bench running one at a time (doc/bench_times.md, with the comparisons that allowed each).
+
+## KLU across a vdd18 loss
+
+- Seen: with KLU the modes bench's vdd18 loss moved vref by 0.71 to 0.74 mV until vdd18 returned,
+  against 0.19 mV with the default solver, while every other figure of the bench, and of the
+  in-service, settle and gate runs, agreed between the two solvers.
+- Cause: not found. The two solvers part 10 to 20 us after vdd18 starts to fall, as the window
+  closes with the sequencer's gates losing their rail and many nodes held by gmin alone.
+- Fix: the modes bench keeps the default solver. Both figures are under the 1 mV of its row.
+
+## Routed netlist without the cycle parameter
+
+- Seen: the first CI run after the sequencer took its cycle as a parameter failed the flow bench,
+  whose testbench would not compile against the routed netlist.
+- Cause: the testbench set CYCLE on its instance, and the routed netlist's module has no
+  parameters.
+- Fix: at the product's cycle the testbench instantiates the module without a parameter.
+
