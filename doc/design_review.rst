@@ -210,4 +210,4 @@ past the specification against the CI time.
      - Each bench's time was summed first. The in-service runs take a 200-clock cycle of the same
        RTL (c within 7 % of the product's cycle at 12 ends), the current is composed from a
        100-clock gate run (0.07 % from the full run), and runs fill every free core.
-     - doc/bench_times.md, with the CI run's time by bench and corner
+     - doc/bench_times.md, with the CI run's time by bench and corner (25.7 min, 161.9 CPU min)

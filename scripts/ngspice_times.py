@@ -13,6 +13,7 @@ from pathlib import Path
 PERIOD_S = 1.0
 TICKS = os.sysconf("SC_CLK_TCK")
 POINT = re.compile(r"/spec/([^/]+)/([^/]+)")
+FAULT = re.compile(r"/faults/[^/]+/")
 
 
 def sample(runs, now):
@@ -33,9 +34,13 @@ def sample(runs, now):
 
 
 def bench_of(folder):
-    """(bench, point) of a run folder, or ('other', folder) outside a signoff spec folder."""
+    """(bench, point) of a run folder, the bench as faults/BENCH for a planted fault's rerun, or
+    ('other', folder) outside a signoff spec folder."""
     match = POINT.search(folder)
-    return (match.group(1), match.group(2)) if match else ("other", folder)
+    if not match:
+        return "other", folder
+    prefix = "faults/" if FAULT.search(folder) else ""
+    return prefix + match.group(1), match.group(2)
 
 
 def summary(records):
@@ -53,13 +58,39 @@ def summary(records):
     return rows
 
 
+def corner_table(rows):
+    """Markdown lines of runs, CPU minutes and wall minutes by bench and corner, from the rows
+    of summary(); the points of a corner (its ends and samples) are added up, and its wall time
+    is the longest of theirs."""
+    groups = defaultdict(list)
+    for row in rows:
+        if row["bench"] != "other":
+            corner = row["point"].split("_")[0]
+            groups[row["bench"], corner].append(row)
+    lines = ["| bench | corner | runs | CPU min | wall min |", "|---|---|---|---|---|"]
+    order = {"tt": 0, "slow": 1, "fast": 2}
+    for (bench, corner), members in sorted(groups.items(),
+                                           key=lambda item: (item[0][0], order.get(item[0][1], 3))):
+        runs = sum(int(member["runs"]) for member in members)
+        cpu = sum(float(member["cpu_s"]) for member in members) / 60
+        wall = max(float(member["wall_s"]) for member in members) / 60
+        lines.append(f"| {bench} | {corner} | {runs} | {cpu:.1f} | {wall:.1f} |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="CPU and wall time of every ngspice run made while a command runs, by bench "
                     "and corner, for example: ngspice_times.py --csv times.csv -- make test")
     parser.add_argument("--csv", required=True, type=Path)
+    parser.add_argument("--table", action="store_true",
+                        help="print the table by bench and corner of an existing CSV and stop")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args()
+    if args.table:
+        with open(args.csv, newline="") as stream:
+            print("\n".join(corner_table(list(csv.DictReader(stream)))))
+        return 0
     command = args.command[1:] if args.command[:1] == ["--"] else args.command
     if not command:
         parser.error("give the command to run after --")

@@ -163,12 +163,13 @@ all at tt with the extracted skaref_sh (runs of 2026-12-23):
 | 200-clock gates, composed (scratch) | 84.640 | 15.439 | 100.079 | 14 min |
 | 100-clock gates, composed (`make`, the bench) | 84.745 | 15.533 | 100.279 | 7 min |
 
-The bench reads 0.07 % above the full run, against the 1 % allowed. The 100-clock gates hold 5
-fewer cells than the product's, and the hold current of the counter's first 100 counts reads
-0.1 nA of vdd18 above its late counts; both are inside that difference. `make`, which runs the
-system bench at tt, took 417 s on 8 cores. Its other figures against the full run's: t_start_ms
-0.16544 / 0.16546, ripple_mv 0.52417 / 0.52379, droop_mv 0.024004 / 0.024421, vref_v 1.170066 /
-1.1701, fixed_point_mv 0.3308 / 0.3222 (the in-service runs of the 200-clock cycle).
+The bench reads 0.07 % above the full run, against the 1 % allowed. The 100-clock gates hold 5 fewer
+cells than the product's, and the hold current of the counter's first 100 counts reads 0.1 nA of
+vdd18 above its late counts; both are inside that difference. `make`, which runs the system bench at
+tt, took 417 s on 8 cores, and 281 s once the whole-macro runs moved to KLU (2026-12-24). Its other
+figures against the full run's: t_start_ms 0.16544 / 0.16546, ripple_mv 0.52417 / 0.52379, droop_mv
+0.024004 / 0.024421, vref_v 1.170066 / 1.1701, fixed_point_mv 0.3308 / 0.3222 (the in-service runs
+of the 200-clock cycle).
 
 ## Mismatch samples of the settle deck
 
@@ -188,48 +189,90 @@ benches leave idle, and the machine never holds more runs than cores from the be
 Deck benches are started by signoff itself and are not held back, and their runs are counted.
 `make signoff` no longer sets SKAREF_JOBS=1.
 
-## Wall times
+## Time by bench
 
-Wall times of `signoff sim signoff/skaref.toml BENCH` on this machine (8 cores, 2026-12-22),
-with other runs sharing the machine, so they are measurements with some noise and not timed
-tests.
+The clean-clone CI run of commit 459394b (2026-12-24, 8 cores, empty HOME) ran `make test` under
+scripts/ngspice_times.py, which reads every ngspice process from /proc once a second. The table
+below was written from that run's build/ngspice_times.csv by
+`python3 scripts/ngspice_times.py --csv build/ngspice_times.csv --table`. A corner adds up its
+temperature and supply ends and its mismatch samples; its wall time is the longest of theirs,
+which for order, core and hold also spans the planted faults' reruns and, for hold, the run of
+signoff/skaref_sh.toml. Runs shorter than a second (loop, guard, core) read as zero or are missed.
 
-| bench | runs a corner or sample | wall time |
-|---|---|---|
-| fixed | two 10.6 ms runs through d_cosim | 1 min 15 s for tt and fast at once |
-| fixed, 3 corners x 4 supply and temperature ends | 24 runs | about 9 min |
-| line | eight 10.6 ms runs | about 6 min for slow and fast at once |
-| tc | one 1 ms and sixteen 10.6 ms runs | about 6 min at tt |
-| trim | one 1 ms and two 10.6 ms runs | under 2 min a sample |
-| system | one 10.6 ms run with the sequencer's gates, two through d_cosim | 22 min at tt with the gate run at reltol 1e-4, 39 min at 1e-5 |
-| modes | one 2 ms run with the gates, three through d_cosim | 8 min at tt |
-| hold | 10.7 ms and 0.8 ms of skaref_sh | about 2 min |
-| order, guard, bias, loop, settle | short runs | under 1 min each |
-| model | one 1 ms and eight 12.2 ms runs through d_cosim, the core's operating points and .noise | about 16 min at each corner with two runs at once |
-| core | three operating points and a temperature sweep | seconds |
-| flow | the stock OpenROAD flow on two threads, KLayout's DRC, timing at four views and the routed netlist's testbench | about 2 min |
+| bench | corner | runs | CPU min | wall min |
+|---|---|---|---|---|
+| bias | tt | 1 | 0.2 | 0.2 |
+| bias | slow | 1 | 0.2 | 0.2 |
+| bias | fast | 1 | 0.2 | 0.2 |
+| core | tt | 2 | 0.0 | 10.4 |
+| core | slow | 2 | 0.0 | 10.4 |
+| core | fast | 2 | 0.0 | 10.4 |
+| fixed | tt | 8 | 3.8 | 0.9 |
+| fixed | slow | 8 | 4.0 | 0.9 |
+| fixed | fast | 8 | 4.0 | 1.1 |
+| guard | tt | 1 | 0.0 | 0.0 |
+| guard | slow | 1 | 0.0 | 0.0 |
+| guard | fast | 1 | 0.0 | 0.0 |
+| hold | tt | 2 | 1.5 | 9.0 |
+| hold | slow | 2 | 1.4 | 8.9 |
+| hold | fast | 2 | 1.7 | 8.8 |
+| line | tt | 8 | 4.4 | 6.8 |
+| line | slow | 8 | 4.4 | 6.5 |
+| line | fast | 8 | 4.1 | 6.7 |
+| loop | tt | 1 | 0.0 | 0.0 |
+| loop | fast | 1 | 0.0 | 0.0 |
+| model | tt | 8 | 3.2 | 2.2 |
+| model | slow | 8 | 3.3 | 1.7 |
+| model | fast | 8 | 3.3 | 2.3 |
+| modes | tt | 4 | 6.9 | 6.0 |
+| modes | slow | 4 | 6.9 | 6.4 |
+| modes | fast | 4 | 7.0 | 6.5 |
+| order | tt | 2 | 0.6 | 8.5 |
+| order | slow | 2 | 0.6 | 8.3 |
+| order | fast | 2 | 0.6 | 8.5 |
+| settle | tt | 31 | 5.9 | 0.7 |
+| settle | slow | 1 | 0.8 | 0.8 |
+| settle | fast | 1 | 0.7 | 0.7 |
+| system | tt | 4 | 6.4 | 5.6 |
+| system | slow | 4 | 7.4 | 6.3 |
+| system | fast | 4 | 6.9 | 7.1 |
+| tc | tt | 17 | 8.9 | 7.0 |
+| tc | slow | 17 | 8.6 | 7.1 |
+| tc | fast | 17 | 8.6 | 6.8 |
+| trim | tt | 90 | 36.4 | 2.0 |
+| trim_law | slow | 3 | 0.6 | 0.6 |
+| trim_law | fast | 3 | 0.6 | 0.8 |
 
-The run with the sequencer's gates is slow because every clock edge steps through the gates' own
-transitions, on top of the extra time points inside each ramp of the clock (python/skaref/clock.py).
-At reltol 1e-5 a 1.6 ms stretch of it took 27,531 time points and 102,103 iterations, about 3.2 ms
-of CPU an iteration, and at 1e-4 it took 14,816 points and 57,612 iterations. A 10.6 ms gate run
-takes about 21 CPU minutes at 1e-4, against about 1.3 for the same run through d_cosim.
+Of the 154.1 CPU minutes of ngspice, trim took 24 %, tc 17 %, modes and system 13 % each, line
+and fixed 8 % each, model 6 % and settle 5 %. A run of the 200-clock cycle costs about 30 CPU s
+on the loaded machine, of which about 12 s are the first millisecond (the rails' ramp, en, and
+the first on-phase with the core on), as the 1 ms runs of trim_law show. The system bench's gate
+run (113 clocks) and the modes bench's (107 clocks, at reltol 1e-5 with the default solver) take
+most of those two benches' time.
 
 ## CI
 
-A clean-clone .ci/run with an empty HOME on 8 cores (commit f2a59dc, 2026-12-23) took 3,922 s
-(65 min) up to the end of `signoff run signoff/skaref.toml`. That run failed on rows then missing
-from signoff/pending and on the planted core-delay fault, whose patch changed the schematic but
-not the drawn skaref_sh; the fault now rebuilds the layout. The system bench's three gate runs,
-about 50 CPU minutes each while the machine was shared, set the wall time.
+| clean-clone run | result | wall time | CPU time |
+|---|---|---|---|
+| commit 84fc4ee (before the shorter cycles), measured before this work | passed | 4,272 s (71 min) | 472 min |
+| commit 522e739 (shorter cycles, composed current, slots, 5 us step) | failed on the flow bench's testbench (design notes) | 1,836 s for `make test` up to the failure | 235 min for `make test` |
+| commit 3537551 (KLU, settle samples, model pair) | passed | 1,537 s (25.6 min) | 163.0 min |
+| commit 459394b (modes back on its earlier options) | passed | 1,543 s (25.7 min) | 161.9 min |
 
-The next clean-clone run (commit 0675227) stopped after 4,386 s: the gate run at tt reached the
-one-hour hang guard, because signoff starts a bench command on each core and each command then
-started its own ngspice runs at once. `make signoff` now sets SKAREF_JOBS=1. With that and the
-gate run at reltol 1e-4, the clean-clone run of commit 2e3559a took 3,326 s (55 min) and failed
-only on the gate run's phase check at fast. Its gate runs took 25, 27 and 32 min (tt, slow,
-fast), and the fast one, started 20 min into the run, set the wall time. With trtol 1 the clean-clone
-run of commit 8f86971 passed in 3,515 s (59 min), both configurations ending SIGNOFF OPEN and
-SIGNOFF PASS; its gate runs took 35, 36 and 36 min (tt, slow, fast). At tt that run read 15.67 nA
-of vdd18 current, against 15.60 nA at reltol 1e-5 in the scratch comparison above.
+Wall and CPU time are those of `/usr/bin/time` around `bash .ci/run`, user plus system time of
+all its children, pip's installs included. In the last run `make test` took 1,525 s and
+161.6 CPU minutes, ngspice 154.1 of them, and both configurations ended as before:
+signoff/skaref.toml SIGNOFF OPEN with only core_settle_mismatch failing (listed), and
+signoff/skaref_sh.toml SIGNOFF PASS, with the four planted faults caught. The modes bench's
+figures equal those of the run of commit 8f86971 to the digits of the README, and every other
+figure is that of the run of 3537551.
 
+On a 2-core machine the same CPU time needs at least 81 minutes of wall time, inside the
+120 minutes that CI has; that case was not run here.
+
+The history before these changes: the clean-clone run of commit f2a59dc took 3,922 s up to the
+end of `signoff run signoff/skaref.toml`; that of commit 0675227 stopped after 4,386 s when the
+gate run at tt reached the one-hour hang guard, with about twice as many runs as cores; with
+SKAREF_JOBS=1 and the gate run at reltol 1e-4 the run of commit 2e3559a took 3,326 s and failed
+only on the gate run's phase check at fast; with trtol 1 the run of commit 8f86971 passed in
+3,515 s, its gate runs taking 35, 36 and 36 min.

@@ -57,48 +57,48 @@ below.
 
 | run | what was run |
 |---|---|
-| CI | clean-clone CI run of 2026-12-23 on commit 8f86971 (`make test`), corners tt, slow and fast |
-| R1 | `signoff sim signoff/skaref.toml BENCH --corner C` runs of 2026-12-23 on commit 18cc8f8, whose circuits and benches are those of 8f86971, with the sequencer and layout built from that commit: tc and line at tt, slow and fast, fixed at tt with `--at temp=27 --at vdd=2.8`, trim at tt with `--samples 30` |
+| CI | clean-clone CI run of 2026-12-24 on commit 459394b (`.ci/run`, which runs `make test`), corners tt, slow and fast; its in-service runs take the benches' 200-clock cycle (doc/bench_times.md) |
+| R1 | `signoff sim signoff/skaref.toml BENCH --corner C` runs of 2026-12-23 on commit 18cc8f8, whose circuits are those of 459394b and whose in-service runs took the product's cycle, with the sequencer and layout built from that commit: tc and line at tt, slow and fast, fixed at tt with `--at temp=27 --at vdd=2.8`, trim at tt with `--samples 30` |
 | R2 | `signoff sim signoff/skaref.toml model --corner C` and `... core --corner C` runs of 2026-12-23 at tt, slow and fast on the circuits of 8f86971 (commit b9c74e9 adds only benches, the model and the flow); the flow bench's run (`signoff sim signoff/skaref.toml flow`) of the same day |
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| vref in service, untrimmed | code 16 | 1.1693 | 1.1701 | 1.1701 | V | system, extracted, CI |
-| vref in service after trim | 30 mismatch samples, tt, 27 C, 2.8 V | 1.1677 | 1.1701 | 1.1720 | V | trim, extracted, CI and R1 |
-| trim reading (first cycle, code 16), spread | 30 mismatch samples, tt, 27 C, 2.8 V | 1.1303 | 1.1739 | 1.2062 | V | trim, extracted, R1 |
-| trim reading, sigma | same | | 1.70 | | % | trim, extracted, R1 |
-| temperature coefficient after trim | 0 to 70 C at the corner's process and vbat, box method | 10.8 | 11.7 | 12.6 | ppm/C | tc, extracted, CI and R1 |
-| line regulation | vbat 2.2 to 3.2 V at the corner's process and temperature, code 16 | 0.54 | 0.57 | 0.64 | mV/V | line, extracted, CI and R1 |
+| vref in service, untrimmed | code 16 | 1.1694 | 1.1701 | 1.1701 | V | system, extracted, CI |
+| vref in service after trim | 30 mismatch samples, tt, 27 C, 2.8 V | 1.1677 | 1.1701 | 1.1720 | V | trim, extracted, CI |
+| trim reading (first cycle, code 16), spread | 30 mismatch samples, tt, 27 C, 2.8 V | 1.1303 | 1.1739 | 1.2062 | V | trim, extracted, CI |
+| trim reading, sigma | same | | 1.70 | | % | trim, extracted, CI |
+| temperature coefficient after trim | 0 to 70 C at the corner's process and vbat, box method | 10.9 | 11.8 | 12.7 | ppm/C | tc, extracted, CI |
+| line regulation | vbat 2.2 to 3.2 V at the corner's process and temperature, code 16 | 0.54 | 0.56 | 0.64 | mV/V | line, extracted, CI |
 | ripple, peak to peak | one whole regular cycle, code 16 | 0.46 | 0.52 | 0.67 | mV | system, extracted, CI |
 | droop over a hold | skaref_sh alone, from a source with the tap's impedance | 0.022 | 0.024 | 0.029 | mV | hold, extracted, CI |
 | largest vref step at a window edge | same | 0.13 | 0.17 | 0.21 | mV | hold, extracted, CI |
 | share of the distance to X tracked in one window | code 16, at 0 and 70 C and at 2.2 and 3.2 V | 1.6 | 3.0 | 4.7 | % | fixed, extracted, CI (typ R1) |
-| fixed point, in-service vref less the window average of X | same | +0.29 | +0.32 | +0.38 | mV | fixed, extracted, CI (typ R1) |
-| first-cycle vref less in-service vref | same | -0.31 | +0.05 | +0.15 | mV | fixed, extracted, CI (typ R1) |
+| fixed point, in-service vref less the window average of X | same | +0.29 | +0.33 | +0.40 | mV | fixed, extracted, CI (typ: system, CI) |
+| first-cycle vref less in-service vref | same | -0.34 | +0.05 | +0.16 | mV | fixed, extracted, CI (typ R1) |
 | start-up, en to vref within 1 % of its in-service value and staying there | code 16 | 0.133 | 0.165 | 0.234 | ms | system, extracted, CI |
-| average current, vbat and vdd18 | one whole regular cycle, sequencer gates in transistors | 84.0 | 100.2 | 127.0 | nA | system, extracted, CI |
+| average current, vbat and vdd18 | one whole regular cycle, composed from a 100-clock run with the sequencer's gates in transistors | 84.1 | 100.3 | 127.1 | nA | system, extracted, CI |
 | trim step | | | 0.25 | | % of vref | design |
 | trim law error at codes 0 and 31 | slow and fast | 0.0030 | | 0.0058 | % | trim_law, extracted, CI |
 | error amplifier phase margin | on-phase | 69.7 | 82.7 | 82.7 | deg | loop, schematic, CI |
 | guard systematic offset, worst of vbat 2.2, 2.8 and 3.2 V | hold | 0.11 | 0.11 | 0.21 | mV | guard, schematic, CI |
 | window end, PR gate off to S1 open | regular window | 1.13 | 1.64 | 3.48 | us | order, extracted, CI |
 | window end, S1 open to core off | regular window | 1.16 | 1.68 | 3.55 | us | order, extracted, CI |
-| core's DC output, temperature coefficient | code 16, 0 to 70 C, box method | 10.8 | 11.5 | 12.2 | ppm/C | core, schematic, R2 |
-| model less transistors, trimmed vref in service | vbat 2.2, 2.8 and 3.2 V at the corner's process and temperature | 0.016 | 0.063 | 0.063 | mV | model, model against extracted, R2 |
-| noise of vref, 0.1 to 10 Hz (estimate) | code 16 | 88.0 | 95.8 | 95.8 | uV rms | model, model from .noise and kT/C, R2 |
-| untrimmed sigma of the core, from the kit's matching constants | code 16 | 1.54 | 1.63 | 1.71 | % | model, model, R2 |
-| trim yield, 200 mismatch draws | tt, 27 C, 2.8 V | | 98 | | % | model, model, R2 |
+| core's DC output, temperature coefficient | code 16, 0 to 70 C, box method | 10.8 | 11.5 | 12.2 | ppm/C | core, schematic, CI |
+| model less transistors, trimmed vref in service | vbat 2.2, 2.8 and 3.2 V at the corner's process and temperature | 0.016 | 0.064 | 0.064 | mV | model, model against extracted, CI |
+| noise of vref, 0.1 to 10 Hz (estimate) | code 16 | 88.1 | 95.9 | 95.9 | uV rms | model, model from .noise and kT/C, CI |
+| untrimmed sigma of the core, from the kit's matching constants | code 16 | 1.54 | 1.63 | 1.71 | % | model, model, CI |
+| trim yield, 200 mismatch draws | tt, 27 C, 2.8 V | | 98 | | % | model, model, CI |
 
 The model (doc/model.md) takes every parameter from block runs at the corner and predicts the
 in-service vref as X_w(T, vbat)(1 + 0.0025 (k - 16)) + c/s. Its noise figure is an estimate,
 because ngspice has no periodic noise analysis. The sequencer passes the kit's stock OpenROAD flow
 for sky130hd with no routing, DRC or antenna violation, a worst setup slack of 9997.06 ns and a
-worst hold slack of 0.300 ns at the ss and ff views at -40 and 100 C with a 5 % derate (flow, R2),
+worst hold slack of 0.300 ns at the ss and ff views at -40 and 100 C with a 5 % derate (flow, CI),
 and its routed netlist passes the logic testbench.
 
-Typ is the mean of the samples in the rows over mismatch. Where a figure of the CI run was also
-given by an R1 run, the two agreed to the digits shown. The typ of the fixed-bench rows is the R1
-run at tt, 27 C and 2.8 V, which the CI run does not hold.
+Typ is the mean of the samples in the rows over mismatch. The fixed bench runs only at the ends
+of temperature and supply, so the typ of its rows comes from the R1 run at tt, 27 C and 2.8 V
+(product's cycle), or for the fixed point from the system bench's in-service runs at tt.
 
 ## Typical characteristics
 
@@ -161,8 +161,8 @@ and the core turns off about 1 us after that (order bench, extracted, CI: 1.13 t
 cycle smp falls four clocks before byp and conn, so that the charge of the bypass's NMOS halves
 lands while the core still drives vref.
 
-After the first cycle vref sits at the window average of X, between 0.31 mV below and 0.15 mV
-above its in-service value. The rest of the way (the fixed point, +0.29 to +0.38 mV) is covered at the filter's
+After the first cycle vref sits at the window average of X, between 0.34 mV below and 0.16 mV
+above its in-service value. The rest of the way (the fixed point, +0.29 to +0.40 mV) is covered at the filter's
 share of 1.6 to 4.7 % a cycle, in about 20 to 60 cycles (0.2 to 0.6 s).
 
 ## Trim
@@ -177,10 +177,10 @@ reading, or a code outside 0 to 31, is an error and the part is rejected. One co
 0.25 % of its value at code 16 (2.9 mV), so the trim reaches from -4.0 % to +3.75 %. The code is
 applied to trim4 to trim0 as static levels.
 
-The reading is the first-cycle value, which lies between 0.31 mV below and 0.15 mV above the
+The reading is the first-cycle value, which lies between 0.34 mV below and 0.16 mV above the
 in-service value at the corners, so the trimmed part lands within the quantisation of 1.46 mV plus that difference.
-Over the 30 mismatch samples of the trim bench at tt (R1) the codes ran from 4 to 30 and
-every trimmed vref fell inside 1.170 V +- 4 mV, from 1.1677 to 1.1720 V with a sigma of 1.07 mV.
+Over the 30 mismatch samples of the trim bench at tt (CI) the codes ran from 4 to 30 and
+every trimmed vref fell inside 1.170 V +- 4 mV, from 1.1677 to 1.1720 V with a sigma of 1.06 mV.
 
 ## Application notes
 
@@ -212,15 +212,15 @@ no watchdog.
 - Stopped in hold (the usual case, 99 % of the cycle): the core stays off and vref stays held
   with the guard running. Nothing refreshes vref, so it drifts for as long as the clock is
   stopped. Only one 10 ms hold has been simulated (0.022 to 0.029 mV of droop in the hold
-  bench). The macro then draws its standing current, about 30 nA at tt.
+  bench). The macro then draws its standing current, about 32 nA at tt.
 - Stopped in an on-phase: the core and the error amplifier stay on and the macro draws about
   5 uA at tt. If smp is high, PR keeps vref joined to X, so vref follows the core's output and
   loses the fixed point's offset of about +0.3 mV. When the clock returns, the sequence continues
   from the clock where it stopped.
 
 The modes bench stops the clock in the first hold and at 440 us, inside the first cycle's
-sample. The two currents above come from its runs at tt on 2026-12-22 (29.7 nA and 4.93 uA),
-before the last change of skaref_sh, and were not rerun on this commit. Neither is a row.
+sample. The two currents above come from its runs at tt in the CI run (32.4 nA and 4.94 uA).
+Neither is a row.
 
 ### en low
 
@@ -235,8 +235,8 @@ extracted, CI).
 
 If vdd18 collapses while en is high, the en level shifter falls low and turns the core and every
 phase off, while a latch on vbat keeps the bias, the guard and PR's replica running, so that vref
-stays held as in a hold. The macro then draws about 30 nA from vbat, the standing current of
-the bias and the guard (modes bench at tt, not rerun on this commit). The rail must return with
+stays held as in a hold. The macro then draws about 29 nA from vbat, the standing current of
+the bias and the guard (modes bench at tt, CI). The rail must return with
 en low, which resets the latch and the sequencer, and en then starts a new first cycle.
 
 | figure | tt | slow | fast | source |
@@ -252,7 +252,7 @@ A loss that lasts longer than 500 us was not simulated. vref then drifts at the 
 These items are open at this commit.
 
 - Untrimmed spread. The trim reading spreads with 1.70 % sigma over 30 mismatch samples (trim
-  bench, R1), against a budget of 0.9 %. All 30 samples found a code, but the trim accepts
+  bench, CI), against a budget of 0.9 %. All 30 samples found a code, but the trim accepts
   readings from 1.1264 to 1.2203 V only, and a normal fit to the 30 samples puts about 2 % of
   parts outside that range. Those parts fail the trim and are rejected.
 - Core settling under mismatch. In one of 30 mismatch samples of the settle bench at tt the core
@@ -261,7 +261,7 @@ These items are open at this commit.
   0.51 mV from its DC value at the window start (0.89 mV with a 3-sigma error amplifier offset),
   against 0.5 mV.
 - Noise. The flicker noise of the PNPs passes the filter below its corner of about 0.4 Hz, so
-  vref's noise from 0.1 to 10 Hz is estimated at 88 to 96 uV rms (model, R2), far above the
+  vref's noise from 0.1 to 10 Hz is estimated at 88 to 96 uV rms (model, CI), far above the
   stretch target of 10 uV rms. kT/C of vref alone gives 16 to 19 uV.
 - Model yield. The model's 200 draws give a trim yield of 98 %, against the stretch target of
   99 %, because four draws lie beyond the trim's reach.

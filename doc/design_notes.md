@@ -382,6 +382,7 @@ Each entry is a design failure that we met on the way, with its cause and the fi
   from a 100-clock gate run, the largest step is 5 us, the whole-macro runs use KLU, the settle
   deck's samples stop after their first transient, and every run waits for a free core instead of
   each bench running one at a time (doc/bench_times.md, with the comparisons that allowed each).
+  The clean-clone CI run of commit 459394b then took 25.7 minutes and 161.9 CPU minutes.
 
 ## KLU across a vdd18 loss
 
