@@ -5,10 +5,12 @@ export TMPDIR := /tmp
 SEQ := build/seq
 SEQ_NETLIST := $(SEQ)/skaref_seq.spice
 CORNER ?= tt
-# shorter cycles of the same RTL, in clocks (python/skaref/spice.py): BENCH_CYCLE for the
-# in-service runs through d_cosim, GATE_CYCLE for the system bench's gate run
-BENCH_CYCLE := 200
-GATE_CYCLE := 100
+# shorter cycles of the same RTL, in clocks, as python/skaref/spice.py states them: BENCH_CYCLE
+# for the in-service runs through d_cosim, GATE_CYCLE for the system bench's gate run
+CYCLES := $(shell $(PYTHON) -c 'from skaref.spice import BENCH_CYCLE, GATE_CYCLE; print(BENCH_CYCLE, GATE_CYCLE)')
+BENCH_CYCLE := $(word 1,$(CYCLES))
+GATE_CYCLE := $(word 2,$(CYCLES))
+$(if $(GATE_CYCLE),,$(error python/skaref/spice.py gave no cycles; is numpy installed?))
 SEQ_SHORT := $(SEQ)/cycle$(GATE_CYCLE)
 
 .PHONY: all system netlist pytest logic flow signoff test bench layout layout_png plot_runs plots clean
@@ -89,7 +91,7 @@ pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
 logic:
-	BENCH_CYCLES="$(BENCH_CYCLE) $(GATE_CYCLE)" bash benches/logic.sh
+	bash benches/logic.sh
 
 flow:
 	bash scripts/flow.sh

@@ -6,19 +6,24 @@ work=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$work"
 
 sources=(rtl/skaref_seq.sv)
-read -ra cycles <<< "${BENCH_CYCLES:-200 100}"
 
 abort() {
   echo "logic: $1" >&2
   exit 1
 }
 
+# the shorter cycles that the whole-macro benches build from the same RTL
+stated=$(PYTHONPATH=python python3 -c \
+  'from skaref.spice import BENCH_CYCLE, GATE_CYCLE; print(BENCH_CYCLE, GATE_CYCLE)') \
+  || abort "python/skaref/spice.py gave no cycles"
+read -ra cycles <<< "$stated"
+[[ ${#cycles[@]} -eq 2 ]] || abort "python/skaref/spice.py gave the cycles '$stated'"
+
 for tool in iverilog vvp; do
   command -v "$tool" > /dev/null || abort "$tool is not on PATH"
 done
 
 # BENCH AND RESET TEST
-# The bench also runs the shorter cycles that the whole-macro benches build from the same RTL.
 run() {
   local top=$1 figure=$2 name=$3
   shift 3

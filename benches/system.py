@@ -59,13 +59,12 @@ def current_figures(columns, vdd18):
     if missing:
         raise spice.SpiceError("the gate run wrote no " + " ".join(missing))
     time = columns["time"]
-    on = measure.edges(time, columns[clock.PHASE_VECTORS["on"]], vdd18 / 2)
-    off = measure.edges(time, columns[clock.PHASE_VECTORS["on"]], vdd18 / 2, rising=False)
-    inside = lambda edges: edges[(edges > HOLD[0]) & (edges < CHARGE[1])]  # noqa: E731
-    if inside(on).size != 1 or inside(off).size != 1 or not (
-            CHARGE[0] < inside(on)[0] < inside(off)[0] < CHARGE[1]):
+    edges = [measure.edges(time, columns[clock.PHASE_VECTORS["on"]], vdd18 / 2, rising)
+             for rising in (True, False)]
+    on, off = (found[(found > HOLD[0]) & (found < CHARGE[1])] for found in edges)
+    if on.size != 1 or off.size != 1 or not CHARGE[0] < on[0] < off[0] < CHARGE[1]:
         raise spice.SpiceError(f"expected one regular on-phase inside {CHARGE} s and none in the "
-                               f"hold before it, found rising {on} and falling {off}")
+                               f"hold before it, found rising {edges[0]} and falling {edges[1]}")
     vbat = composed_current(columns, "i(vbat)")
     vdd18_current = composed_current(columns, "i(vdd18)")
     return {"i_avg_na": (vbat + vdd18_current) * 1e9, "i_vbat_na": vbat * 1e9,

@@ -108,8 +108,8 @@ cycle.
 ### In-service runs
 
 The two-run method reads one cycle from 2 ms after the first window to 2 ms after the first
-regular window. With 200 clocks that stretch is 2.6 ms long instead of 9.6 ms, and the drift of
-the first hold, read from 3.5 to 4.0 ms (just before on rises), is carried over the 7.4 ms that
+regular window. With 200 clocks that stretch is 3.7 ms long instead of 9.7 ms, and the drift of
+the first hold, read from 3.5 to 4.0 ms (just before on rises), is carried over the 6.3 ms that
 are missing (python/skaref/inservice.py, BENCH). A run stops at 6.2 ms instead of 12.2 ms.
 
 vref still creeps after the first window when that rate is read: at tt, 27 C it falls from
