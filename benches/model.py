@@ -193,9 +193,7 @@ def macro_runs(settings):
     macro = spice.Macro(settings, "model", cycle=spice.BENCH_CYCLE)
     timing = inservice.timing_of(macro)
     vdd18 = settings["vdd18"]
-    reading = macro.run("reading", ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
-                        temp=trim.READING_TEMP, stop_s=inservice.FIRST_READ_S)
-    code = trim.trim_code(spice.held_at(reading, inservice.FIRST_READ_S))
+    code = trim.trim_code(inservice.reading(macro))
     # Where the trim keeps code 16, the trimmed pair at the corner's vbat is the fixed-point pair.
     pairs = {(trim.MID_CODE, settings["vdd"]): "fixed16"}
     jobs = inservice.service_jobs(trim.MID_CODE, vbat=settings["vdd"], name="fixed16",

@@ -13,9 +13,7 @@ def measurement(settings):
     # as their process. The trim reading stays at 27 C and 2.8 V, as in production.
     macro = spice.Macro(settings, "tc", cycle=spice.BENCH_CYCLE)
     timing = inservice.timing_of(macro)
-    first = macro.run("reading", ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
-                      temp=trim.READING_TEMP, stop_s=inservice.FIRST_READ_S)
-    code = trim.trim_code(spice.held_at(first, inservice.FIRST_READ_S))
+    code = trim.trim_code(inservice.reading(macro))
     jobs = [job for temp in TEMPS
             for job in inservice.service_jobs(code, temp=temp, name=f"service_{temp}",
                                               timing=timing)]

@@ -10,9 +10,7 @@ def measurement(settings):
     # The trim is defined at 27 C and 2.8 V, so every run uses them at every corner and sample.
     # Only the process and the mismatch draw come from the run.
     macro = spice.Macro(settings, "trim", cycle=spice.BENCH_CYCLE)
-    first = macro.run("reading", ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
-                      temp=trim.READING_TEMP, stop_s=inservice.FIRST_READ_S)
-    untrimmed = spice.held_at(first, inservice.FIRST_READ_S)
+    untrimmed = inservice.reading(macro)
     try:
         code = trim.trim_code(untrimmed)
     except ValueError:

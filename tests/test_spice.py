@@ -438,3 +438,35 @@ def test_a_running_ngspice_is_seen(tmp_path):
         assert process.pid in spice.ngspice_pids()
     finally:
         process.wait()
+
+
+# EA OFFSET CASES
+TOP = """* top
+XCORE vbat vss on_h pg tail va vb vcore top skaref_core
+XEA vbat vss va vb tail pbias pg on_l start skaref_ea
+.ends skaref
+"""
+
+
+def test_ea_offset_goes_in_series_with_va():
+    text = spice.ea_offset_top(TOP, -4.62e-3)
+    assert "Vea_offset va_offset va -0.00462\n" in text
+    assert "XEA vbat vss va_offset vb tail pbias pg on_l start skaref_ea\n" in text
+    assert "XCORE vbat vss on_h pg tail va vb vcore top skaref_core\n" in text
+    assert text.index("Vea_offset") < text.index("XEA")
+
+
+@pytest.mark.parametrize("text", [
+    TOP.replace("XEA vbat vss va vb", "XEA vbat vss vb va"),
+    TOP.replace("XEA", "XAMP"),
+    TOP + "XEA vbat vss va vb tail pbias pg on_l start skaref_ea\n",
+])
+def test_ea_offset_needs_exactly_one_ea_at_va(text):
+    with pytest.raises(spice.SpiceError, match="EA instances"):
+        spice.ea_offset_top(text, 1e-3)
+
+
+def test_ea_offset_in_a_netlist_with_its_own_top_fails(settings):
+    code, found, errors = run_bench("trim_reach", settings)
+    assert code != 0 and found == {}
+    assert "no EA offset" in errors

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from skaref import clock, measure, spice
+from skaref import clock, measure, spice, trim
 
 CYCLE_S = 10e-3  # the product's cycle
 # One cycle is read from the first hold to the hold after the first regular window, at the same
@@ -146,3 +146,10 @@ def in_service(macro, code, vdd18, vbat=None, temp=None, name="service", **deck)
     timing = timing_of(macro)
     up, down = macro.run_all(service_jobs(code, vbat, temp, name, timing=timing, **deck))
     return service_figures(code, up, down, vdd18, timing)
+
+
+def reading(macro, name="reading"):
+    """The production test's reading: vref at code 16, 1 ms after en, at 27 C and 2.8 V."""
+    first = macro.run(name, ("v(vref)", "v(xdut.on)"), vbat=trim.READING_VBAT,
+                      temp=trim.READING_TEMP, stop_s=FIRST_READ_S)
+    return spice.held_at(first, FIRST_READ_S)

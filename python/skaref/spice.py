@@ -272,6 +272,22 @@ def macro_deck(title, header, netlist, parents=(), code=MID_CODE, saves=("v(vref
         options=options, tstep=tstep, stop=stop_s, tmax=tmax, data=data, load=VREF_LOAD)
 
 
+def ea_offset_top(top_text, offset_v):
+    """The top level with a DC source in series with the EA's input at va.
+
+    It stands for an input offset of the EA in a bench. The product's top level is left alone.
+    """
+    lines = top_text.splitlines()
+    hits = [index for index, line in enumerate(lines)
+            if line.split()[:1] == ["XEA"] and line.split()[3:4] == ["va"]]
+    if len(hits) != 1:
+        raise SpiceError(f"{len(hits)} EA instances with their input at va, expected one")
+    fields = lines[hits[0]].split()
+    fields[3] = "va_offset"
+    lines[hits[0]:hits[0] + 1] = [f"Vea_offset va_offset va {offset_v:.9g}", " ".join(fields)]
+    return "\n".join(lines) + "\n"
+
+
 def benign_reversal(line):
     """True for a d_cosim time reversal short enough to leave the run's figures alone."""
     match = REVERSAL.search(line)
@@ -368,12 +384,20 @@ class Macro:
     takes the views of the same RTL built for it, gates or d_cosim.
     """
 
-    def __init__(self, settings, title, cells="cells", cosim=True, cycle=PRODUCT_CYCLE):
+    def __init__(self, settings, title, cells="cells", cosim=True, cycle=PRODUCT_CYCLE,
+                 ea_offset_v=None):
         self.settings = settings
         self.title = title
         self.cycle = cycle
         netlist_text = settings["netlist"].read_text()
         self.parents = macro_parents(netlist_text, cells)
+        if ea_offset_v is not None:
+            tops = [index for index, path in enumerate(self.parents) if path.stem == MACRO]
+            if not tops:
+                raise SpiceError(f"the netlist defines {MACRO}, so no EA offset can be placed")
+            top = settings["dir"] / f"{MACRO}_{title}.spice"
+            top.write_text(ea_offset_top(self.parents[tops[0]].read_text(), ea_offset_v))
+            self.parents[tops[0]] = top.resolve()
         self.netlist = settings["netlist"]
         gates = SEQUENCER_GATES in netlist_text
         self.cosim = cosim and gates
@@ -422,6 +446,11 @@ def held_at(columns, stop):
     return measure.window_average(time, vref, stop - WINDOW_S, stop)
 
 
+def print_figures(found):
+    for name, value in found.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}")
+
+
 def run_bench(measurement):
     """Print the figures that measurement(settings) returns, or fail the run with none."""
     try:
@@ -430,5 +459,4 @@ def run_bench(measurement):
     except (SpiceError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.7g}")
+    print_figures(found)
