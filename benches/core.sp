@@ -37,7 +37,7 @@ let vcore_corner = v(vcore)
 echo "vcore_v = $&vcore_corner"
 
 * TAP LAW
-* largest departure of taps 0 to 31 from tap16 (1 + 0.0025 (k - 16)), in %
+* largest departure of taps 0 to 31 from tap16 (1 + 0.004 (k - 16)), in %
 let taps = vector(32)
 let taps[0] = v(xcore.tp0)
 let taps[1] = v(xcore.tp1)
@@ -72,7 +72,7 @@ let taps[29] = v(xcore.tp29)
 let taps[30] = v(xcore.tp30)
 let taps[31] = v(top)
 let codes = vector(32)
-let law = taps[16]*(1 + 0.0025*(codes - 16))
+let law = taps[16]*(1 + 0.004*(codes - 16))
 let tap_error = 100*maximum(abs(taps/law - 1))
 echo "tap_error_pct = $&tap_error"
 

@@ -34,40 +34,41 @@ XR1A va vss vss sky130_fd_pr__res_high_po w=1 l=3570
 XR1B vb vss vss sky130_fd_pr__res_high_po w=1 l=3570
 
 * OUTPUT STRING
-* base up to tap 0 is 96 % of the mid-code resistance (1.104 MOhm puts tap 16 at 1.170 V at tt)
-XRB tp0 vss vss sky130_fd_pr__res_high_po w=1 l=3259
-* 31 equal steps of 0.25 % of the mid-code resistance
-XRS1 tp1 tp0 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS2 tp2 tp1 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS3 tp3 tp2 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS4 tp4 tp3 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS5 tp5 tp4 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS6 tp6 tp5 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS7 tp7 tp6 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS8 tp8 tp7 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS9 tp9 tp8 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS10 tp10 tp9 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS11 tp11 tp10 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS12 tp12 tp11 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS13 tp13 tp12 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS14 tp14 tp13 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS15 tp15 tp14 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS16 tp16 tp15 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS17 tp17 tp16 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS18 tp18 tp17 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS19 tp19 tp18 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS20 tp20 tp19 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS21 tp21 tp20 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS22 tp22 tp21 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS23 tp23 tp22 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS24 tp24 tp23 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS25 tp25 tp24 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS26 tp26 tp25 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS27 tp27 tp26 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS28 tp28 tp27 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS29 tp29 tp28 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS30 tp30 tp29 vss sky130_fd_pr__res_high_po w=1 l=7.33
-XRS31 top tp30 vss sky130_fd_pr__res_high_po w=1 l=7.33
+* base up to tap 0 is 93.6 % of the mid-code resistance (1.104 MOhm puts tap 16 at 1.170 V at tt)
+XRB tp0 vss vss sky130_fd_pr__res_high_po w=1 l=3179.4
+* 31 equal steps of 0.4 % of the mid-code resistance, so that 32 codes reach -6.4 % to +6.0 %;
+* each length carries the 1.17 um that the contact heads add
+XRS1 tp1 tp0 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS2 tp2 tp1 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS3 tp3 tp2 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS4 tp4 tp3 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS5 tp5 tp4 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS6 tp6 tp5 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS7 tp7 tp6 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS8 tp8 tp7 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS9 tp9 tp8 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS10 tp10 tp9 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS11 tp11 tp10 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS12 tp12 tp11 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS13 tp13 tp12 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS14 tp14 tp13 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS15 tp15 tp14 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS16 tp16 tp15 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS17 tp17 tp16 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS18 tp18 tp17 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS19 tp19 tp18 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS20 tp20 tp19 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS21 tp21 tp20 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS22 tp22 tp21 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS23 tp23 tp22 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS24 tp24 tp23 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS25 tp25 tp24 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS26 tp26 tp25 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS27 tp27 tp26 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS28 tp28 tp27 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS29 tp29 tp28 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS30 tp30 tp29 vss sky130_fd_pr__res_high_po w=1 l=12.42
+XRS31 top tp30 vss sky130_fd_pr__res_high_po w=1 l=12.42
 
 * TAP MUX
 * a binary tree, t0 picks within tap pairs and t4 last; the selected path is five switches
@@ -109,7 +110,6 @@ XCV vcore vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 * estimated wiring: 40 fF on the mirror gates across five devices
 XCWPG pg vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-.param l_r1=3650 l_base=3287 l_step=7.4
 .ends skaref_core
 
 * one level of the tap mux

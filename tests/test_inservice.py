@@ -38,9 +38,10 @@ def test_unequal_distances_both_ways_round():
 
 
 def test_clamped_steps_interpolate_the_window():
-    assert inservice.step_codes(30) == (31, 28)
-    assert inservice.step_codes(1) == (3, 0)
-    assert inservice.step_codes(16) == (18, 14)
+    assert inservice.step_codes(30) == (31, 29)
+    assert inservice.step_codes(31) == (31, 30)
+    assert inservice.step_codes(0) == (1, 0)
+    assert inservice.step_codes(16) == (17, 15)
     # code 30 lies one third of the way from 28 to 31
     up, down = moves(0.03, 0.0, 1.1730, 1.1700, 1.1715)
     found = inservice.fixed_point(30, up, down, 31, 28)

@@ -75,7 +75,7 @@ def test_droop_over_a_hold():
 
 # TRIM
 
-@pytest.mark.parametrize("code, factor", [(0, 0.96), (16, 1.0), (31, 1.0375)])
+@pytest.mark.parametrize("code, factor", [(0, 0.936), (16, 1.0), (31, 1.06)])
 def test_trim_law_at_both_ends_and_the_middle(code, factor):
     errors = np.zeros(model.CODES)
     assert model.trimmed_core(1.17, code, errors) == pytest.approx(1.17 * factor, rel=1e-12)
@@ -87,7 +87,7 @@ def test_tap_errors_of_ideal_and_displaced_taps(params):
     taps[31] *= 1.001
     errors = model.tap_errors(taps)
     assert errors[31] == pytest.approx(1e-3, rel=1e-3)
-    assert model.trimmed_core(1.17, 31, errors) == pytest.approx(1.17 * 1.0375 * 1.001)
+    assert model.trimmed_core(1.17, 31, errors) == pytest.approx(1.17 * 1.06 * 1.001)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 16.0, True])
@@ -111,7 +111,7 @@ def test_core_output_fails_outside_its_sweeps(params, temp, vbat):
 
 
 def test_vref_is_the_trimmed_core_plus_the_fixed_point(params):
-    expected = model.core_output(params, 27, 2.8) * (1 + 0.0025 * 2) + 1.5e-6 / 0.005
+    expected = model.core_output(params, 27, 2.8) * (1 + 0.004 * 2) + 1.5e-6 / 0.005
     assert model.vref(params, 27, 2.8, 18) == pytest.approx(expected, rel=1e-9)
 
 
@@ -162,8 +162,9 @@ def test_draws_beyond_the_trim_reach_fail():
 def test_trimmed_draws_land_near_the_target(params):
     rows = model.trim_draws(params)
     trimmed = [row["vref_trimmed_v"] for row in rows if row["code"] is not None]
-    # quantisation of half a step, 1.46 mV, plus the fixed point of 0.3 mV
-    assert max(abs(value - trim.TARGET_V) for value in trimmed) < 2.0e-3
+    # half a step of a reading up to 4 % high (2.44 mV), the fixed point of 0.3 mV and the
+    # first-cycle offset of 0.2 mV
+    assert max(abs(value - trim.TARGET_V) for value in trimmed) < 2.95e-3
 
 
 # PARAMETERS

@@ -54,7 +54,7 @@ def settings(tmp_path):
 
 
 def standin(code=16, vbat=2.8, temp=27):
-    return (1.176 + 0.4e-3 * (vbat - 2.8)) * (1 + 30e-6 * (temp - 27)) * (1 + 0.0025 * (code - 16))
+    return (1.176 + 0.4e-3 * (vbat - 2.8)) * (1 + 30e-6 * (temp - 27)) * (1 + 0.004 * (code - 16))
 
 
 # DECK BUILDER
@@ -162,8 +162,8 @@ def test_short_runs_follow_code_supply_and_temperature(settings):
     macro = spice.Macro(settings, "test")
     mid = short_run(macro, "mid")
     assert mid == pytest.approx(standin(), abs=0.2e-3)
-    assert short_run(macro, "high", code=20) / mid == pytest.approx(1.01, abs=2e-6)
-    assert short_run(macro, "low", code=11) / mid == pytest.approx(0.9875, abs=2e-6)
+    assert short_run(macro, "high", code=20) / mid == pytest.approx(1.016, abs=2e-6)
+    assert short_run(macro, "low", code=11) / mid == pytest.approx(0.98, abs=2e-6)
     assert short_run(macro, "supply", vbat=2.2) - mid == pytest.approx(-0.24e-3, abs=5e-6)
     assert short_run(macro, "hot", temp=70) / mid == pytest.approx(1 + 30e-6 * 43, abs=2e-6)
     assert short_run(macro, "cold", temp=0) / mid == pytest.approx(1 - 30e-6 * 27, abs=2e-6)
@@ -295,9 +295,9 @@ def test_fixed_bench_known_answer(settings):
 def test_trim_bench_on_standin(settings):
     code, found, errors = run_bench("trim", settings)
     assert code == 0, errors
-    assert found["code"] == 14
+    assert found["code"] == 15
     assert found["vref_untrimmed_v"] == pytest.approx(1.1759, abs=0.2e-3)
-    assert found["vref_first_v"] / found["vref_untrimmed_v"] == pytest.approx(0.995, abs=2e-5)
+    assert found["vref_first_v"] / found["vref_untrimmed_v"] == pytest.approx(0.996, abs=2e-5)
     # in service the stand-in settles 16.8 mV under its core, out of the window
     assert found["vref_trimmed_v"] - found["vref_first_v"] == pytest.approx(-16.8e-3, rel=0.05)
     assert found["in_window"] == 0
@@ -403,7 +403,7 @@ def test_cosim_runs_keep_the_draw(tmp_path):
         again = short_run(macro, "again")
         assert (folder / "again" / spice.COSIM_IMAGE).exists()
         assert again == pytest.approx(first, abs=1e-9)
-        assert higher / first == pytest.approx(1.01, abs=2e-6)
+        assert higher / first == pytest.approx(1.016, abs=2e-6)
         readings[seed] = first
     assert abs(readings[3] - readings[4]) > 1e-5
 

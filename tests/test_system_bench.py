@@ -205,7 +205,7 @@ def test_bench_runs_share_the_clock_and_stop():
     bench = load_bench()
     jobs = bench.jobs("CLOCK")
     assert [job["name"] for job in jobs] == ["gates", "cycle", "service_up", "service_down"]
-    assert [job["step_code"] for job in jobs[2:]] == [18, 14]
+    assert [job["step_code"] for job in jobs[2:]] == [17, 15]
     assert jobs[0]["clock"] == "CLOCK"
     assert jobs[0]["options"] == spice.GATE_OPTIONS
     assert jobs[0]["stop_s"] == pytest.approx(bench.CHARGE[1] + 20e-6)

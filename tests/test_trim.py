@@ -42,8 +42,14 @@ def test_every_code_from_its_own_reading(code):
 
 
 def test_high_reading_needs_low_code():
-    assert trim.trim_code(1.190) == 9
-    assert trim.trim_code(1.150) == 23
+    assert trim.trim_code(1.190) == 12
+    assert trim.trim_code(1.150) == 20
+
+
+def test_parts_read_4_7_percent_off_find_a_code():
+    # 1.170 V (1 -+ 0.047): round(16 + 12.33) and round(16 - 11.22)
+    assert trim.trim_code(1.11501) == 28
+    assert trim.trim_code(1.22499) == 5
 
 
 def test_unequal_errors_of_both_signs_round_to_nearest():
@@ -59,10 +65,10 @@ def test_half_step_rounds_up():
 
 
 def test_trimmed_reading_lands_within_half_a_step():
-    for vref in np.linspace(1.1285, 1.2185, 91):
+    for vref in np.linspace(1.1020, 1.2525, 151):
         code = trim.trim_code(vref)
         error = trim.trimmed_vref(vref, code) / trim.TARGET_V - 1
-        assert abs(error) <= trim.STEP / 2 * 1.02
+        assert abs(error) <= trim.STEP / 2 * vref / trim.TARGET_V + 1e-12
 
 
 def test_numpy_reading_is_accepted():

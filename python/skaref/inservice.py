@@ -14,7 +14,9 @@ CYCLE_S = 10e-3  # the product's cycle
 # spice.STEP_S, before the first reading.
 SETTLED_S = 2e-3
 FIRST_READ_S = 1.0e-3  # the first-cycle reading of a production test
-STEP_CODES = 2
+# The two runs step the trim by one code each way, which puts X 4.7 mV from vref. PR's even-order
+# term reads about k d^2 into c/s (0.16 mV at tt, 27 C), so a larger step reads the fixed point high.
+STEP_CODES = 1
 SAVES = ("v(vref)", "v(xdut.xsh.x)", *clock.PHASE_VECTORS.values(), clock.EN_VECTOR)
 
 

@@ -119,14 +119,14 @@ def mismatch_draws(x16, sensitivity, sigma, draws=DRAWS, seed=DRAW_SEED):
 # TRIM
 
 def tap_errors(taps):
-    """Each tap's departure from tap16 (1 + 0.0025 (k - 16))."""
+    """Each tap's departure from tap16 (1 + 0.004 (k - 16))."""
     taps = np.asarray(taps, dtype=float)
     codes = np.arange(taps.size)
     return taps / (taps[trim.MID_CODE] * (1 + trim.STEP * (codes - trim.MID_CODE))) - 1
 
 
 def trimmed_core(x16, code, errors):
-    """X_w at a code: vref(k) = vref(16) (1 + 0.0025 (k - 16)), with the taps' own error."""
+    """X_w at a code: vref(k) = vref(16) (1 + 0.004 (k - 16)), with the taps' own error."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
         raise ValueError(f"code {code!r} is outside 0 to {CODES - 1}")
     return x16 * (1 + trim.STEP * (code - trim.MID_CODE)) * (1 + errors[code])

@@ -4,7 +4,7 @@ import re
 
 TARGET_V = 1.170
 MID_CODE = 16
-STEP = 0.0025  # of vref a code: vref(k) = vref(16) * (1 + STEP * (k - 16))
+STEP = 0.004  # of vref a code: vref(k) = vref(16) * (1 + STEP * (k - 16))
 CODES = range(32)
 TOLERANCE_V = 0.004  # trimmed vref must be within 1.170 V +- 4 mV
 READING_VBAT = 2.8
@@ -17,7 +17,7 @@ NAME = re.compile(r"\s*([^\s=]+)")
 def trim_code(vref):
     """Trim code for one untrimmed reading (V) at code 16, 27 C and 2.8 V.
 
-    The code is round(16 + (1.170/vref - 1)/0.0025). A half step rounds up, to the higher
+    The code is round(16 + (1.170/vref - 1)/0.004). A half step rounds up, to the higher
     code. The exact code is first rounded to 1e-9, so that a reading placed on a half step
     does not fall either way by floating-point error.
     """

@@ -1,5 +1,5 @@
 * Behavioural stand-in for the skaref macro, for the tests of the Python benches only.
-* core = (1.176 + 8 (ratio - 0.5) + 0.4m (vbat - 2.8)) (1 + 30u (T - 27)) (1 + 0.0025 (code - 16))
+* core = (1.176 + 8 (ratio - 0.5) + 0.4m (vbat - 2.8)) (1 + 30u (T - 27)) (1 + 0.004 (code - 16))
 * follows en with a 20 us time constant. ratio comes from a matched res_high_po pair, so it
 * carries the mismatch draw. on, conn and smp keep the macro's timing from a first on at 50 us, with
 * the benches' shorter cycle of 4 ms.
@@ -38,7 +38,7 @@ Bcode code vss V = (16 * v(trim4,vss) + 8 * v(trim3,vss) + 4 * v(trim2,vss)
 + + 2 * v(trim1,vss) + v(trim0,vss)) / v(vdd18,vss)
 Bcore vcore vss V = v(en_slow,vss) / v(vdd18,vss)
 + * (1.176 + 8 * (v(mid,vss) / v(top,vss) - 0.5) + 0.4m * (v(vbat,vss) - 2.8))
-+ * (1 + 30u * (temper - 27)) * (1 + 0.0025 * (v(code,vss) - 16))
++ * (1 + 30u * (temper - 27)) * (1 + 0.004 * (v(code,vss) - 16))
 
 * SAMPLE AND HOLD
 * The switch closes once smp_late passes half of vdd18, about 0.7 us after smp, so vref
