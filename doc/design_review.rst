@@ -188,7 +188,7 @@ past the specification against the CI time.
    * - 26
      - A +4 code step cannot be made from codes 28 to 31.
      - vref_trimmed unmeasurable there
-     - Steps of k + 2 and k - 2, clamped, with X_w interpolated at k.
+     - Steps of k + 1 and k - 1, clamped, with X_w interpolated at k.
      - test_inservice
    * - 27
      - PR's conductance grows with the distance d, so a one-sided step overstates s.
@@ -211,3 +211,9 @@ past the specification against the CI time.
        RTL (c within 7 % of the product's cycle at 12 ends), the current is composed from a
        100-clock gate run (0.07 % from the full run), and runs fill every free core.
      - doc/bench_times.md, with the CI run's time by bench and corner (25.7 min, 161.9 CPU min)
+   * - 47
+     - 32 codes of 0.25 % reach only -4.0 % to +3.75 % (2.1 sigma), so parts read 4.7 % low are
+       rejected.
+     - breaks vref_trimmed
+     - A 0.4 % step reaches -5.8 % to +7.1 %.
+     - trim_reach; trim over 30 samples

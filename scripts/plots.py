@@ -1,6 +1,7 @@
 import argparse
 import csv
 import sys
+from functools import partial
 from pathlib import Path
 
 import matplotlib
@@ -333,16 +334,17 @@ def draw_spread(rows, path):
 # MAIN
 
 def arguments():
-    parser = argparse.ArgumentParser(description="Datasheet plots from signoff sim run folders.")
-    parser.add_argument("--tc", nargs="+", required=True, metavar="OUT",
+    parser = argparse.ArgumentParser(
+        description="Datasheet plots from signoff sim run folders; each plot whose runs are given.")
+    parser.add_argument("--tc", nargs="+", metavar="OUT",
                         help="--out folders of the tc bench, one or more corners")
-    parser.add_argument("--line", nargs="+", required=True, metavar="OUT",
+    parser.add_argument("--line", nargs="+", metavar="OUT",
                         help="--out folders of the line bench, one or more corners")
-    parser.add_argument("--startup", required=True, metavar="RUN",
+    parser.add_argument("--startup", metavar="RUN",
                         help="run folder with vref, X, smp and on from en (fixed, service_up)")
-    parser.add_argument("--cycle", required=True, metavar="RUN",
+    parser.add_argument("--cycle", metavar="RUN",
                         help="run folder with vref, smp and on over the first regular window")
-    parser.add_argument("--trim", required=True, metavar="OUT",
+    parser.add_argument("--trim", metavar="OUT",
                         help="--out folder of the trim bench over mismatch samples")
     parser.add_argument("--model", metavar="OUT",
                         help="--out folder of the model bench, or its draws.csv")
@@ -356,13 +358,17 @@ def main():
     # Every input is read before any file is written, so that a failed run leaves no mix of
     # new and old plots behind.
     try:
-        plots = [
-            (draw_temperature, load_temperature(args.tc), "vref_temperature.png"),
-            (draw_supply, load_supply(args.line), "vref_supply.png"),
-            (draw_startup, load_startup(args.startup), "startup.png"),
-            (draw_cycle, load_cycle(args.cycle), "cycle.png"),
-            (draw_spread, load_spread(args.trim, args.model), "trim_spread.png"),
-        ]
+        if args.model is not None and args.trim is None:
+            raise PlotError("--model is drawn beside --trim, which is not given")
+        plots = [(draw, load(given), name) for draw, load, given, name in (
+            (draw_temperature, load_temperature, args.tc, "vref_temperature.png"),
+            (draw_supply, load_supply, args.line, "vref_supply.png"),
+            (draw_startup, load_startup, args.startup, "startup.png"),
+            (draw_cycle, load_cycle, args.cycle, "cycle.png"),
+            (draw_spread, partial(load_spread, model=args.model), args.trim, "trim_spread.png"),
+        ) if given is not None]
+        if not plots:
+            raise PlotError("no runs given")
         args.out.mkdir(parents=True, exist_ok=True)
         for draw, data, name in plots:
             draw(data, args.out / name)

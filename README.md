@@ -27,36 +27,38 @@ skaref_sh (level shifters, switch, hold stage, guard) is drawn, and the whole-ma
 simulate its extraction (capacitance only); the core, EA, bias and the sequencer's gates are
 schematics with junction areas. Every vref figure is the in-service value, the fixed point
 X_w + c/s that vref reaches over about a second, measured by the two-run method on the whole
-macro. The figures below come from the clean-clone CI run of 2026-12-24 on commit 459394b ("CI
+macro. The figures below come from the clean-clone CI run of 2026-12-24 on commit e39fb5c ("CI
 run": build/signoff/skaref/spec/table.md and the benches' printed figures), unless a row names
 another run. Corners: tt is 2.8 V, 27 C; slow is ss, 2.2 V, 0 C; fast is ff, 3.2 V, 70 C.
 
 | parameter | specification | tt | slow | fast | bench, view |
 |---|---|---|---|---|---|
-| average current of vbat and vdd18, nA | at most 260 at tt (stretch 130) | 100.3 | 84.1 | 127.1 | system, extracted, composed from a 100-clock gate run (CI run) |
-| enable to vref within 1 %, ms | at most 1 | 0.165 | 0.234 | 0.133 | system, extracted (CI run) |
+| average current of vbat and vdd18, nA | at most 260 at tt (stretch 130) | 100.2 | 84.0 | 127.0 | system, extracted, composed from a 100-clock gate run (CI run) |
+| enable to vref within 1 %, ms | at most 1 | 0.170 | 0.242 | 0.135 | system, extracted (CI run) |
 | ripple over one cycle, mV | at most 1 | 0.52 | 0.46 | 0.67 | system, extracted (CI run) |
-| vref in service at code 16, V | 1.1583 to 1.1817 at tt | 1.1701 | 1.1695 | 1.1694 | system, extracted (CI run) |
-| line regulation in service, mV/V | at most 2 | 0.57 | 0.54 | 0.64 | line, extracted (CI run) |
-| temperature coefficient after trim, in service, ppm/C | at most 60 | 11.7 | 10.8 | 12.6 | tc, extracted (CI run) |
-| trimmed vref in service over 30 samples, V | 1.166 to 1.174 at tt | 1.1677 to 1.1720 | | | trim, extracted (CI run) |
-| first-cycle reading less the in-service vref at 0 and 70 C, 2.2 and 3.2 V, mV | | -0.18 to +0.12 | -0.34 to +0.04 | -0.09 to +0.16 | fixed, extracted (CI run) |
-| untrimmed spread over 30 samples | sigma at most 0.9 % (budget) | 1.70 % sigma, codes 4 to 30 (unmet) | | | trim, extracted (CI run) |
-| fixed point at 0 and 70 C, 2.2 and 3.2 V, mV | own row -0.5 to +0.5 | +0.29 to +0.38 | +0.30 to +0.36 | +0.29 to +0.40 | fixed, extracted (CI run) |
+| vref in service at code 16, V | 1.1583 to 1.1817 at tt | 1.1700 | 1.1693 | 1.1694 | system, extracted (CI run) |
+| line regulation in service, mV/V | at most 2 | 0.59 | 0.57 | 0.67 | line, extracted (CI run) |
+| temperature coefficient after trim, in service, ppm/C | at most 60 | 12.6 | 11.7 | 13.4 | tc, extracted (CI run) |
+| trimmed vref in service over 30 samples, V | 1.166 to 1.174 at tt | 1.1669 to 1.1730 | | | trim, extracted (CI run) |
+| trimmed vref in service of parts read 4.7 % low and high, V | own rows 1.166 to 1.174 at tt | 1.1688, 1.1714 | | | trim_reach, extracted (CI run) |
+| trim step, and the readings at code 16 that the codes accept, V | | 0.4 %, 1.1017 to 1.2527 | | | design |
+| first-cycle reading less the in-service vref at 0 and 70 C, 2.2 and 3.2 V, mV | | -0.12 to +0.22 | -0.26 to +0.13 | -0.02 to +0.25 | fixed, extracted (CI run) |
+| untrimmed spread over 30 samples | sigma at most 0.9 % (budget) | 1.69 % sigma, codes 9 to 25 (unmet) | | | trim, extracted (CI run) |
+| fixed point at 0 and 70 C, 2.2 and 3.2 V, mV | own row -0.5 to +0.5 | +0.20 to +0.30 | +0.20 to +0.29 | +0.20 to +0.33 | fixed, extracted (CI run) |
 | share of the distance tracked in one window, % | | 1.8 to 4.0 | 1.6 to 3.4 | 1.9 to 4.7 | fixed, extracted (CI run) |
-| trim law at codes 0 and 31, % | own row 0.1 | | 0.0058 | 0.0030 | trim_law, extracted (CI run) |
+| trim law at codes 0 and 31, % | own row 0.1 | | 0.0016 | 0.0038 | trim_law, extracted (CI run) |
 | largest vref step at a window edge, mV | own row 0.3 | 0.17 | 0.13 | 0.21 | hold, extracted (CI run) |
 | droop over a hold, mV | at most 1 | 0.024 | 0.022 | 0.029 | hold, extracted (CI run of signoff/skaref_sh.toml) |
 | PR gate off to S1 open, S1 open to core off, us | own rows 0.5 each | 1.64, 1.68 | 3.48, 3.55 | 1.13, 1.16 | order, extracted (CI run) |
 | guard systematic offset, worst of 2.2 to 3.2 V, mV | own row 0.5 | 0.11 | 0.21 | 0.18 | guard, schematic (CI run) |
-| vdd18 lost in an on-phase: core off, us, and vref moved, mV | own rows 50 and 1 | 25.8, 0.19 | 32.1, 0.004 | 26.8, 0.43 | modes, extracted (CI run) |
-| restart after a vdd18 loss and after en dropped in a window, mV | own rows 1 each | 0.47, 0.47 | 0.60, 0.61 | 0.53, 0.53 | modes, extracted (CI run) |
+| vdd18 lost in an on-phase: core off, us, and vref moved, mV | own rows 50 and 1 | 25.6, 0.74 | 32.1, 0.015 | 27.0, 0.43 | modes, extracted (CI run) |
+| restart after a vdd18 loss and after en dropped in a window, mV | own rows 1 each | 0.47, 0.48 | 0.64, 0.65 | 0.53, 0.53 | modes, extracted (CI run) |
 | EA phase margin, deg | at least 50 | 82.7 | 69.7 | 79.4 | loop, schematic (CI run) |
-| core DC output's temperature coefficient at code 16, ppm/C | own row 20 | 11.5 | 10.8 | 12.2 | core, schematic (CI run) |
-| model less transistors, trimmed vref in service at 2.2, 2.8 and 3.2 V, mV | at most 1 | 0.064 | 0.057 | 0.016 | model, model against extracted skaref_sh (CI run) |
-| fixed point c/s at code 16 taken by the model, mV | | 0.33 | 0.32 | 0.40 | model, extracted (CI run) |
-| noise of held vref from 0.1 to 10 Hz, uV rms (estimate) | stretch 10 | 95.9 | 88.1 | 90.2 | model, from .noise and kT/C (CI run) |
-| trim yield of 200 mismatch draws, % | stretch 99 | 98 | | | model, kit matching constants (CI run) |
+| core DC output's temperature coefficient at code 16, ppm/C | own row 20 | 12.1 | 11.4 | 12.8 | core, schematic (CI run) |
+| model less transistors, trimmed vref in service at 2.2, 2.8 and 3.2 V, mV | at most 1 | 0.069 | 0.058 | 0.017 | model, model against extracted skaref_sh (CI run) |
+| fixed point c/s at code 16 taken by the model, mV | | 0.24 | 0.22 | 0.33 | model, extracted (CI run) |
+| noise of held vref from 0.1 to 10 Hz, uV rms (estimate) | stretch 10 | 95.8 | 88.0 | 90.2 | model, from .noise and kT/C (CI run) |
+| trim yield of 200 mismatch draws, % | stretch 99 | 100 | | | model, kit matching constants (CI run) |
 | sequencer: routing and DRC violations, setup and hold slack, ns | 0, at least 0, at least 0 | 0, 9997.06, 0.300 | | | flow, stock OpenROAD flow at ss and ff, -40 and 100 C, 5 % derate (CI run) |
 
 A clock that stops in an on-phase keeps the core on, and the macro then draws 4.9 uA at tt;
@@ -97,11 +99,13 @@ Verilog, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. `signoff r
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which `make test` prints.
 
-The clean-clone CI run of commit 459394b (`.ci/run` with an empty HOME, 8 cores) took 1,543 s (25.7
-minutes) and 161.9 CPU minutes, against 40 minutes and 180 CPU minutes, so a 2-core machine needs at
-least 81 of its 120 minutes. `make` took 281 s on 8 cores. `.ci/run` prints every bench's CPU and
-wall time at each corner, and doc/bench_times.md keeps them with each bench's share (trim 24 %, tc
-17 %, modes and system 13 % each).
+The clean-clone CI run of commit e39fb5c (`.ci/run` with an empty HOME, 8 cores) took 5,027 s
+(83.8 minutes) and 525 CPU minutes, on a machine about three times slower than that of the run of
+commit 459394b (1,543 s and 161.9 CPU minutes). Both are above the 150 CPU minutes that CI is held
+to, and a 2-core machine of the slower kind would not finish within 120 minutes
+(doc/bench_times.md). `.ci/run` prints every bench's CPU and wall time at each corner, and
+doc/bench_times.md keeps them with each bench's share (trim 22 %, tc 16 %, modes 14 %, system
+13 %).
 
 ## Design
 
@@ -132,17 +136,18 @@ bench times and tolerances in doc/bench_times.md.
 
 Everything not met or not built is in `signoff/pending`. In short:
 
-- The untrimmed spread is 1.70 % sigma against the 0.9 % budget, and one mismatch sample's core
+- The untrimmed spread is 1.69 % sigma against the 0.9 % budget, and one mismatch sample's core
   relaxes instead of settling, so the settling row over 30 samples fails. Four recorded
   redesigns of the core, EA and bias reached 0.64 to 0.76 % but broke the first cycle at ss, 0 C
-  (doc/spread.md).
-- At ss, 70 C, 2.2 V, a crossing outside the corners, the core settles to 0.51 mV at the window
-  start (0.89 mV with a 3-sigma EA offset), against 0.5 mV (doc/crossings.md).
+  (doc/spread.md). The trim's 0.4 % step covers the spread: its codes accept readings 3.6 sigma
+  below and 4.0 sigma above the mean of the trim bench's 30 samples, so a normal fit puts about
+  0.02 % of parts beyond it, and those are rejected.
+- At ss, 70 C, 2.2 V, a crossing outside the corners, the core settles to 0.57 mV at the window
+  start (0.97 mV with a 3-sigma EA offset), against 0.5 mV. With 30 mismatch samples there, which
+  no row runs, 14 cores are more than 0.5 mV off and 3 are 0.2 to 1.0 V off (doc/crossings.md).
 - The noise estimate from 0.1 to 10 Hz is 88 to 96 uV rms against the 10 uV stretch row. The
   flicker noise of the core's PNPs below the filter's corner dominates, and kT/C of vref alone is
   16 to 19 uV (doc/model.md).
-- The model's trim yield is 98 % against the 99 % stretch row: 4 of its 200 draws fall beyond the
-  trim's reach with the committed core's spread.
 
 The whole-macro benches take the sequencer's RTL through d_cosim, one ngspice process a run,
 except for the system bench's current and the vdd18 loss of the modes bench, which need its gates

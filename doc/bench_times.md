@@ -189,66 +189,96 @@ benches leave idle, and the machine never holds more runs than cores from the be
 Deck benches are started by signoff itself and are not held back, and their runs are counted.
 `make signoff` no longer sets SKAREF_JOBS=1.
 
+## Steps of the two-run method
+
+The two runs step the trim pins one code each way in the first hold (python/skaref/inservice.py,
+STEP_CODES). With the 0.4 % trim step that puts X about 4.7 mV from vref, against 5.9 mV with the
+two codes of 0.25 % used before. PR's even-order term reads k d^2 into c/s, so at k = 7.3 /V the
+printed fixed point falls by about 7.3 (5.9^2 - 4.7^2) uV = 0.09 mV, and every in-service vref
+with it. The CI runs of commits 459394b (two codes of 0.25 %) and e39fb5c (one code of 0.4 %),
+whose circuits differ only in the output string, read at tt, 27 C, 2.8 V (system bench):
+
+| run | fixed point | in-service vref at code 16 |
+|---|---|---|
+| 459394b | +0.3308 mV | 1.170066 V |
+| e39fb5c | +0.2426 mV | 1.169986 V |
+
+The fixed bench's twelve ends moved from +0.29 to +0.40 mV to +0.20 to +0.33 mV. Two codes of
+0.4 % (9.4 mV) would have read the fixed point about 0.5 mV higher than one.
+
+The trim reach bench runs the production flow on two parts, each with an EA offset source: a
+reading, and the in-service pair at the code found, six runs in all at tt. In the clean-clone CI
+run of e39fb5c it took 8.1 CPU minutes, 1.6 % of the run's ngspice time.
+
 ## Time by bench
 
-The clean-clone CI run of commit 459394b (2026-12-24, 8 cores, empty HOME) ran `make test` under
+The clean-clone CI run of commit e39fb5c (2026-12-24, 8 cores, empty HOME) ran `make test` under
 scripts/ngspice_times.py, which reads every ngspice process from /proc once a second. The table
 below was written from that run's build/ngspice_times.csv by
 `python3 scripts/ngspice_times.py --csv build/ngspice_times.csv --table`. A corner adds up its
 temperature and supply ends and its mismatch samples; its wall time is the longest of theirs,
-which for order, core and hold also spans the planted faults' reruns and, for hold, the run of
-signoff/skaref_sh.toml. Runs shorter than a second (loop, guard, core) read as zero or are missed.
+which for hold also spans the run of signoff/skaref_sh.toml. The planted faults' reruns are
+listed on their own. Runs shorter than a second (loop, guard, core) read as zero or are missed.
 
 | bench | corner | runs | CPU min | wall min |
 |---|---|---|---|---|
-| bias | tt | 1 | 0.2 | 0.2 |
-| bias | slow | 1 | 0.2 | 0.2 |
-| bias | fast | 1 | 0.2 | 0.2 |
-| core | tt | 2 | 0.0 | 10.4 |
-| core | slow | 2 | 0.0 | 10.4 |
-| core | fast | 2 | 0.0 | 10.4 |
-| fixed | tt | 8 | 3.8 | 0.9 |
-| fixed | slow | 8 | 4.0 | 0.9 |
-| fixed | fast | 8 | 4.0 | 1.1 |
+| bias | tt | 1 | 0.5 | 0.5 |
+| bias | slow | 1 | 0.6 | 0.6 |
+| bias | fast | 1 | 0.6 | 0.6 |
+| core | tt | 1 | 0.0 | 0.0 |
+| core | slow | 1 | 0.0 | 0.0 |
+| core | fast | 1 | 0.0 | 0.0 |
+| faults/core | tt | 1 | 0.0 | 0.0 |
+| faults/core | slow | 1 | 0.0 | 0.0 |
+| faults/core | fast | 1 | 0.0 | 0.0 |
+| faults/order | tt | 1 | 1.2 | 1.2 |
+| faults/order | slow | 1 | 1.0 | 1.0 |
+| faults/order | fast | 1 | 0.7 | 0.7 |
+| fixed | tt | 8 | 14.6 | 2.5 |
+| fixed | slow | 8 | 14.0 | 3.9 |
+| fixed | fast | 8 | 13.6 | 3.2 |
 | guard | tt | 1 | 0.0 | 0.0 |
 | guard | slow | 1 | 0.0 | 0.0 |
 | guard | fast | 1 | 0.0 | 0.0 |
-| hold | tt | 2 | 1.5 | 9.0 |
-| hold | slow | 2 | 1.4 | 8.9 |
-| hold | fast | 2 | 1.7 | 8.8 |
-| line | tt | 8 | 4.4 | 6.8 |
-| line | slow | 8 | 4.4 | 6.5 |
-| line | fast | 8 | 4.1 | 6.7 |
+| hold | tt | 2 | 4.1 | 30.2 |
+| hold | slow | 2 | 3.7 | 30.0 |
+| hold | fast | 2 | 4.1 | 29.5 |
+| line | tt | 8 | 13.1 | 11.7 |
+| line | slow | 8 | 15.0 | 15.2 |
+| line | fast | 8 | 13.0 | 11.4 |
 | loop | tt | 1 | 0.0 | 0.0 |
+| loop | slow | 1 | 0.0 | 0.0 |
 | loop | fast | 1 | 0.0 | 0.0 |
-| model | tt | 8 | 3.2 | 2.2 |
-| model | slow | 8 | 3.3 | 1.7 |
-| model | fast | 8 | 3.3 | 2.3 |
-| modes | tt | 4 | 6.9 | 6.0 |
-| modes | slow | 4 | 6.9 | 6.4 |
-| modes | fast | 4 | 7.0 | 6.5 |
-| order | tt | 2 | 0.6 | 8.5 |
-| order | slow | 2 | 0.6 | 8.3 |
-| order | fast | 2 | 0.6 | 8.5 |
-| settle | tt | 31 | 5.9 | 0.7 |
-| settle | slow | 1 | 0.8 | 0.8 |
-| settle | fast | 1 | 0.7 | 0.7 |
-| system | tt | 4 | 6.4 | 5.6 |
-| system | slow | 4 | 7.4 | 6.3 |
-| system | fast | 4 | 6.9 | 7.1 |
-| tc | tt | 17 | 8.9 | 7.0 |
-| tc | slow | 17 | 8.6 | 7.1 |
-| tc | fast | 17 | 8.6 | 6.8 |
-| trim | tt | 90 | 36.4 | 2.0 |
-| trim_law | slow | 3 | 0.6 | 0.6 |
-| trim_law | fast | 3 | 0.6 | 0.8 |
+| model | tt | 8 | 12.2 | 12.3 |
+| model | slow | 8 | 12.7 | 8.4 |
+| model | fast | 8 | 11.7 | 5.7 |
+| modes | tt | 4 | 25.0 | 22.6 |
+| modes | slow | 4 | 23.2 | 24.6 |
+| modes | fast | 4 | 21.8 | 21.1 |
+| order | tt | 1 | 1.0 | 1.1 |
+| order | slow | 1 | 0.9 | 0.9 |
+| order | fast | 1 | 0.9 | 1.0 |
+| settle | tt | 31 | 19.8 | 2.8 |
+| settle | slow | 1 | 2.8 | 2.9 |
+| settle | fast | 1 | 2.9 | 3.0 |
+| system | tt | 4 | 20.9 | 15.5 |
+| system | slow | 4 | 22.1 | 19.9 |
+| system | fast | 4 | 22.2 | 18.5 |
+| tc | tt | 17 | 27.7 | 17.5 |
+| tc | slow | 17 | 26.7 | 10.8 |
+| tc | fast | 17 | 26.6 | 23.7 |
+| trim | tt | 90 | 110.0 | 14.1 |
+| trim_law | slow | 3 | 2.3 | 3.7 |
+| trim_law | fast | 3 | 2.3 | 3.3 |
+| trim_reach | tt | 6 | 8.1 | 9.0 |
 
-Of the 154.1 CPU minutes of ngspice, trim took 24 %, tc 17 %, modes and system 13 % each, line
-and fixed 8 % each, model 6 % and settle 5 %. A run of the 200-clock cycle costs about 30 CPU s
-on the loaded machine, of which about 12 s are the first millisecond (the rails' ramp, en, and
-the first on-phase with the core on), as the 1 ms runs of trim_law show. The system bench's gate
-run (113 clocks) and the modes bench's (107 clocks, at reltol 1e-5 with the default solver) take
-most of those two benches' time.
+Of the 503.8 CPU minutes of ngspice, trim took 22 %, tc 16 %, modes 14 %, system 13 %, fixed and
+line 8 % each, model 7 %, settle 5 % and trim_reach 1.6 %. The machine of this run was about three
+times slower than that of the earlier records: trim took 110.0 CPU minutes against 36.4 in the CI
+run of 459394b, with the same 90 runs, and one 200-clock in-service run of the trim bench (tt,
+sample 1) took 81 CPU s alone on the idle machine, against about 30 s a run in that record.
+The system bench's gate run (113 clocks) and the modes bench's (107 clocks, at reltol 1e-5 with
+the default solver) take most of those two benches' time.
 
 ## CI
 
@@ -258,17 +288,21 @@ most of those two benches' time.
 | commit 522e739 (shorter cycles, composed current, slots, 5 us step) | failed on the flow bench's testbench (design notes) | 1,836 s for `make test` up to the failure | 235 min for `make test` |
 | commit 3537551 (KLU, settle samples, model pair) | passed | 1,537 s (25.6 min) | 163.0 min |
 | commit 459394b (modes back on its earlier options) | passed | 1,543 s (25.7 min) | 161.9 min |
+| commit e39fb5c (trim step 0.4 %, trim reach bench), on a machine about three times slower | passed | 5,027 s (83.8 min) | 525.1 min |
 
 Wall and CPU time are those of `/usr/bin/time` around `bash .ci/run`, user plus system time of
-all its children, pip's installs included. In the last run `make test` took 1,525 s and
-161.6 CPU minutes, ngspice 154.1 of them, and both configurations ended as before:
+all its children, pip's installs included. In the last run `make test` took 4,989 s and
+524.5 CPU minutes, ngspice 503.8 of them, and both configurations ended as before:
 signoff/skaref.toml SIGNOFF OPEN with only core_settle_mismatch failing (listed), and
-signoff/skaref_sh.toml SIGNOFF PASS, with the four planted faults caught. The modes bench's
-figures equal those of the run of commit 8f86971 to the digits of the README, and every other
-figure is that of the run of 3537551.
+signoff/skaref_sh.toml SIGNOFF PASS, with the four planted faults caught.
 
-On a 2-core machine the same CPU time needs at least 81 minutes of wall time, inside the
-120 minutes that CI has; that case was not run here.
+The 525 CPU minutes of that run are far above the 150 CPU minutes that CI is held to as this
+project records it. They come from the machine, whose runs took about three times the CPU time of
+the earlier records (Time by bench), while the trim reach bench added 8.1 CPU minutes. A 2-core
+machine of that speed would need about 263 minutes of wall time, beyond the 120 minutes that CI
+has. On a machine as fast as that of the run of 459394b we estimate about 165 CPU minutes
+(161.9, plus the trim reach bench's 8.1 divided by three), also above the 150. Neither case was
+run here.
 
 The history before these changes: the clean-clone run of commit f2a59dc took 3,922 s up to the
 end of `signoff run signoff/skaref.toml`; that of commit 0675227 stopped after 4,386 s when the

@@ -38,7 +38,12 @@ landing's core, EA and bias and with skaref_sh as its extraction in the settle b
 At ss, 70 C and 2.2 V the core is still 0.51 mV from its DC value 80 us after on, and 0.89 mV
 with the EA offset, against the 0.5 mV of the settle rows. The bias there gives 6.6 nA, two
 thirds of its typical current, and the core settles more slowly. The case is listed in
-signoff/pending; the core is not changed for it yet.
+signoff/pending; the core is not changed for it yet. With the output string of the 0.4 % trim
+step the same case read 0.569 mV, and 0.972 mV with the EA offset (settle at slow with
+`--at temp=70`, run of 2026-12-24 on commit e39fb5c); the other crossings were not run again.
+That run also took the 30 mismatch samples, which no row runs at a crossing: 14 cores were more
+than 0.5 mV from DC at the window start and 3 were 0.2 to 1.0 V away. The same run on the former
+string gave 13 and 3, so the start-up under mismatch fails there on both.
 
 ## Passives against the transistors
 

@@ -57,48 +57,48 @@ below.
 
 | run | what was run |
 |---|---|
-| CI | clean-clone CI run of 2026-12-24 on commit 459394b (`.ci/run`, which runs `make test`), corners tt, slow and fast; its in-service runs take the benches' 200-clock cycle (doc/bench_times.md) |
-| R1 | `signoff sim signoff/skaref.toml BENCH --corner C` runs of 2026-12-23 on commit 18cc8f8, whose circuits are those of 459394b and whose in-service runs took the product's cycle, with the sequencer and layout built from that commit: tc and line at tt, slow and fast, fixed at tt with `--at temp=27 --at vdd=2.8`, trim at tt with `--samples 30` |
-| R2 | `signoff sim signoff/skaref.toml model --corner C` and `... core --corner C` runs of 2026-12-23 at tt, slow and fast on the circuits of 8f86971 (commit b9c74e9 adds only benches, the model and the flow); the flow bench's run (`signoff sim signoff/skaref.toml flow`) of the same day |
+| CI | clean-clone CI run of 2026-12-24 on commit e39fb5c (`.ci/run`, which runs `make test`), corners tt, slow and fast; its in-service runs take the benches' 200-clock cycle (doc/bench_times.md) |
+| R1 | `signoff sim signoff/skaref.toml BENCH --corner C` runs of 2026-12-23 on commit 18cc8f8, whose circuits are those of 459394b (a trim step of 0.25 %, with tap 16 within 0.1 mV of today's at tt) and whose in-service runs took the product's cycle and steps of two codes, with the sequencer and layout built from that commit: tc and line at tt, slow and fast, fixed at tt with `--at temp=27 --at vdd=2.8`, trim at tt with `--samples 30` |
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| vref in service, untrimmed | code 16 | 1.1694 | 1.1701 | 1.1701 | V | system, extracted, CI |
-| vref in service after trim | 30 mismatch samples, tt, 27 C, 2.8 V | 1.1677 | 1.1701 | 1.1720 | V | trim, extracted, CI |
-| trim reading (first cycle, code 16), spread | 30 mismatch samples, tt, 27 C, 2.8 V | 1.1303 | 1.1739 | 1.2062 | V | trim, extracted, CI |
-| trim reading, sigma | same | | 1.70 | | % | trim, extracted, CI |
-| temperature coefficient after trim | 0 to 70 C at the corner's process and vbat, box method | 10.9 | 11.8 | 12.7 | ppm/C | tc, extracted, CI |
-| line regulation | vbat 2.2 to 3.2 V at the corner's process and temperature, code 16 | 0.54 | 0.56 | 0.64 | mV/V | line, extracted, CI |
+| vref in service, untrimmed | code 16 | 1.1693 | 1.1700 | 1.1700 | V | system, extracted, CI |
+| vref in service after trim | 30 mismatch samples, tt, 27 C, 2.8 V | 1.1669 | 1.1697 | 1.1730 | V | trim, extracted, CI |
+| trim reading (first cycle, code 16), spread | 30 mismatch samples, tt, 27 C, 2.8 V | 1.1303 | 1.1739 | 1.2061 | V | trim, extracted, CI |
+| trim reading, sigma | same | | 1.69 | | % | trim, extracted, CI |
+| temperature coefficient after trim | 0 to 70 C at the corner's process and vbat, box method | 11.7 | 12.6 | 13.4 | ppm/C | tc, extracted, CI |
+| line regulation | vbat 2.2 to 3.2 V at the corner's process and temperature, code 16 | 0.57 | 0.59 | 0.67 | mV/V | line, extracted, CI |
 | ripple, peak to peak | one whole regular cycle, code 16 | 0.46 | 0.52 | 0.67 | mV | system, extracted, CI |
 | droop over a hold | skaref_sh alone, from a source with the tap's impedance | 0.022 | 0.024 | 0.029 | mV | hold, extracted, CI |
 | largest vref step at a window edge | same | 0.13 | 0.17 | 0.21 | mV | hold, extracted, CI |
-| share of the distance to X tracked in one window | code 16, at 0 and 70 C and at 2.2 and 3.2 V | 1.6 | 3.0 | 4.7 | % | fixed, extracted, CI (typ R1) |
-| fixed point, in-service vref less the window average of X | same | +0.29 | +0.33 | +0.40 | mV | fixed, extracted, CI (typ: system, CI) |
-| first-cycle vref less in-service vref | same | -0.34 | +0.05 | +0.16 | mV | fixed, extracted, CI (typ R1) |
-| start-up, en to vref within 1 % of its in-service value and staying there | code 16 | 0.133 | 0.165 | 0.234 | ms | system, extracted, CI |
-| average current, vbat and vdd18 | one whole regular cycle, composed from a 100-clock run with the sequencer's gates in transistors | 84.1 | 100.3 | 127.1 | nA | system, extracted, CI |
-| trim step | | | 0.25 | | % of vref | design |
-| trim law error at codes 0 and 31 | slow and fast | 0.0030 | | 0.0058 | % | trim_law, extracted, CI |
+| share of the distance to X tracked in one window | code 16, at 0 and 70 C and at 2.2 and 3.2 V | 1.6 | 3.0 | 4.7 | % | fixed, extracted, CI (typ: system, CI) |
+| fixed point, in-service vref less the window average of X | same | +0.20 | +0.24 | +0.33 | mV | fixed, extracted, CI (typ: system, CI) |
+| first-cycle vref less in-service vref | same | -0.26 | +0.12 | +0.25 | mV | fixed, extracted, CI (typ: system, CI) |
+| start-up, en to vref within 1 % of its in-service value and staying there | code 16 | 0.135 | 0.170 | 0.242 | ms | system, extracted, CI |
+| average current, vbat and vdd18 | one whole regular cycle, composed from a 100-clock run with the sequencer's gates in transistors | 84.0 | 100.2 | 127.0 | nA | system, extracted, CI |
+| trim step | | | 0.4 | | % of vref | design |
+| trim law error at codes 0 and 31 | slow and fast | 0.0016 | | 0.0038 | % | trim_law, extracted, CI |
 | error amplifier phase margin | on-phase | 69.7 | 82.7 | 82.7 | deg | loop, schematic, CI |
 | guard systematic offset, worst of vbat 2.2, 2.8 and 3.2 V | hold | 0.11 | 0.11 | 0.21 | mV | guard, schematic, CI |
 | window end, PR gate off to S1 open | regular window | 1.13 | 1.64 | 3.48 | us | order, extracted, CI |
 | window end, S1 open to core off | regular window | 1.16 | 1.68 | 3.55 | us | order, extracted, CI |
-| core's DC output, temperature coefficient | code 16, 0 to 70 C, box method | 10.8 | 11.5 | 12.2 | ppm/C | core, schematic, CI |
-| model less transistors, trimmed vref in service | vbat 2.2, 2.8 and 3.2 V at the corner's process and temperature | 0.016 | 0.064 | 0.064 | mV | model, model against extracted, CI |
-| noise of vref, 0.1 to 10 Hz (estimate) | code 16 | 88.1 | 95.9 | 95.9 | uV rms | model, model from .noise and kT/C, CI |
+| core's DC output, temperature coefficient | code 16, 0 to 70 C, box method | 11.4 | 12.1 | 12.8 | ppm/C | core, schematic, CI |
+| model less transistors, trimmed vref in service | vbat 2.2, 2.8 and 3.2 V at the corner's process and temperature | 0.017 | 0.069 | 0.069 | mV | model, model against extracted, CI |
+| noise of vref, 0.1 to 10 Hz (estimate) | code 16 | 88.0 | 95.8 | 95.8 | uV rms | model, model from .noise and kT/C, CI |
 | untrimmed sigma of the core, from the kit's matching constants | code 16 | 1.54 | 1.63 | 1.71 | % | model, model, CI |
-| trim yield, 200 mismatch draws | tt, 27 C, 2.8 V | | 98 | | % | model, model, CI |
+| trim yield, 200 mismatch draws | tt, 27 C, 2.8 V | | 100 | | % | model, model, CI |
 
 The model (doc/model.md) takes every parameter from block runs at the corner and predicts the
-in-service vref as X_w(T, vbat)(1 + 0.0025 (k - 16)) + c/s. Its noise figure is an estimate,
+in-service vref as X_w(T, vbat)(1 + 0.004 (k - 16)) + c/s. Its noise figure is an estimate,
 because ngspice has no periodic noise analysis. The sequencer passes the kit's stock OpenROAD flow
 for sky130hd with no routing, DRC or antenna violation, a worst setup slack of 9997.06 ns and a
 worst hold slack of 0.300 ns at the ss and ff views at -40 and 100 C with a 5 % derate (flow, CI),
 and its routed netlist passes the logic testbench.
 
 Typ is the mean of the samples in the rows over mismatch. The fixed bench runs only at the ends
-of temperature and supply, so the typ of its rows comes from the R1 run at tt, 27 C and 2.8 V
-(product's cycle), or for the fixed point from the system bench's in-service runs at tt.
+of temperature and supply, so the typ of its rows comes from the system bench's two in-service
+runs at tt, 27 C and 2.8 V in the CI run (the share and the first-cycle offset read offline from
+those runs' waveforms by python/skaref/inservice.py).
 
 ## Typical characteristics
 
@@ -135,9 +135,9 @@ here). The hold before the window moves vref by less than 1 uV over the 7.7 ms s
 
 ![trimmed vref across mismatch](plots/trim_spread.png)
 
-*Trimmed vref in service of 30 mismatch samples at tt, 27 C, 2.8 V (trim bench, extracted, R1),
-beside the model's 200 draws at the same conditions (model bench, R2), with the window of
-1.170 V +- 4 mV. Four draws read beyond the trim's reach and are counted out.*
+*Trimmed vref in service of 30 mismatch samples at tt, 27 C, 2.8 V (trim bench, extracted, CI),
+beside the model's 200 draws at the same conditions (model bench, CI), with the window of
+1.170 V +- 4 mV. Every sample and every draw found a code.*
 
 ## Timing
 
@@ -161,8 +161,8 @@ and the core turns off about 1 us after that (order bench, extracted, CI: 1.13 t
 cycle smp falls four clocks before byp and conn, so that the charge of the bypass's NMOS halves
 lands while the core still drives vref.
 
-After the first cycle vref sits at the window average of X, between 0.34 mV below and 0.16 mV
-above its in-service value. The rest of the way (the fixed point, +0.29 to +0.40 mV) is covered at the filter's
+After the first cycle vref sits at the window average of X, between 0.26 mV below and 0.25 mV
+above its in-service value. The rest of the way (the fixed point, +0.20 to +0.33 mV) is covered at the filter's
 share of 1.6 to 4.7 % a cycle, in about 20 to 60 cycles (0.2 to 0.6 s).
 
 ## Trim
@@ -170,17 +170,30 @@ share of 1.6 to 4.7 % a cycle, in about 20 to 60 cycles (0.2 to 0.6 s).
 The trim is one reading of vref at code 16, 27 C and vbat 2.8 V, taken 1 ms after en rises,
 during the first hold. The code is
 
-    code = round(16 + (1.170 / v - 1) / 0.0025)
+    code = round(16 + (1.170 / v - 1) / 0.004)
 
 with a half step rounding up, and python/skaref/trim.py computes it. A missing or non-positive
 reading, or a code outside 0 to 31, is an error and the part is rejected. One code moves vref by
-0.25 % of its value at code 16 (2.9 mV), so the trim reaches from -4.0 % to +3.75 %. The code is
-applied to trim4 to trim0 as static levels.
+0.4 % of its value at code 16 (4.7 mV), so the codes accept readings from 1.1017 to 1.2527 V,
+-5.8 % to +7.1 % of 1.170 V. The code is applied to trim4 to trim0 as static levels.
 
-The reading is the first-cycle value, which lies between 0.34 mV below and 0.16 mV above the
-in-service value at the corners, so the trimmed part lands within the quantisation of 1.46 mV plus that difference.
-Over the 30 mismatch samples of the trim bench at tt (CI) the codes ran from 4 to 30 and
-every trimmed vref fell inside 1.170 V +- 4 mV, from 1.1677 to 1.1720 V with a sigma of 1.06 mV.
+A trimmed part lands within half a step of 1.170 V (2.34 mV, or 2.5 mV for a reading at the top
+of the range), plus the difference between its first-cycle reading and its own in-service value.
+
+| figure | value | source |
+|---|---|---|
+| readings at code 16 over 30 mismatch samples | 1.1303 to 1.2061 V, sigma 1.69 % | trim, extracted, CI |
+| codes found | 9 to 25 | trim, extracted, CI |
+| trimmed vref in service | 1.1669 to 1.1730 V, sigma 1.71 mV | trim, extracted, CI |
+| quantisation of those samples | -2.21 to +2.35 mV | trim, extracted, CI |
+| in-service vref less the trim law applied to the reading | -1.04 to +1.10 mV | trim, extracted, CI |
+| part read 4.7 % low (EA offset source of -4.62 mV) | 1.1154 V, code 28, trimmed to 1.1688 V | trim_reach, extracted, CI |
+| part read 4.7 % high (EA offset source of +4.73 mV) | 1.2254 V, code 5, trimmed to 1.1714 V | trim_reach, extracted, CI |
+
+The quantisation and the remainder were computed from the readings, codes and in-service values
+that the trim bench prints. The quantisation is the reading times (1 + 0.004 (k - 16)) less
+1.170 V, and the remainder is each sample's first-cycle offset and fixed point, which the trim
+does not see.
 
 ## Application notes
 
@@ -228,7 +241,7 @@ en low resets the sequencer at once (asynchronously), takes ready low and turns 
 the bias and the guard. vref is then not held and will drift. When en rises again, a new first
 cycle restores vref through the bypass within 0.6 ms, and ready rises with the next regular
 cycle. With en dropped inside a sample window and raised again, vref after the new first cycle
-was within 0.47, 0.61 and 0.53 mV of its value before the drop (tt, slow and fast; modes bench,
+was within 0.48, 0.65 and 0.53 mV of its value before the drop (tt, slow and fast; modes bench,
 extracted, CI).
 
 ### vdd18 lost
@@ -241,9 +254,9 @@ en low, which resets the latch and the sequencer, and en then starts a new first
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| vdd18 lost in an on-phase, core under 100 nA after, us | 25.8 | 32.1 | 26.8 | modes, extracted, CI |
-| vref moved until vdd18 returns 500 us later, mV | 0.19 | 0.004 | 0.43 | modes, extracted, CI |
-| vref after the new first cycle against before the loss, mV | 0.47 | 0.60 | 0.53 | modes, extracted, CI |
+| vdd18 lost in an on-phase, core under 100 nA after, us | 25.6 | 32.1 | 27.0 | modes, extracted, CI |
+| vref moved until vdd18 returns 500 us later, mV | 0.74 | 0.015 | 0.43 | modes, extracted, CI |
+| vref after the new first cycle against before the loss, mV | 0.47 | 0.64 | 0.53 | modes, extracted, CI |
 
 A loss that lasts longer than 500 us was not simulated. vref then drifts at the hold's rate.
 
@@ -251,18 +264,17 @@ A loss that lasts longer than 500 us was not simulated. vref then drifts at the 
 
 These items are open at this commit.
 
-- Untrimmed spread. The trim reading spreads with 1.70 % sigma over 30 mismatch samples (trim
-  bench, CI), against a budget of 0.9 %. All 30 samples found a code, but the trim accepts
-  readings from 1.1264 to 1.2203 V only, and a normal fit to the 30 samples puts about 2 % of
-  parts outside that range. Those parts fail the trim and are rejected.
+- Untrimmed spread. The trim reading spreads with 1.69 % sigma over 30 mismatch samples (trim
+  bench, CI), against a budget of 0.9 %. The trim accepts readings from 1.1017 to 1.2527 V, which
+  lies 3.6 sigma below and 4.0 sigma above the mean of those samples, so a normal fit puts about
+  0.02 % of parts outside it. Those parts fail the trim and are rejected.
 - Core settling under mismatch. In one of 30 mismatch samples of the settle bench at tt the core
   relaxes near 100 kHz through the whole on-phase instead of settling.
 - Core settling at ss, 70 C, 2.2 V. At that crossing, outside the three corners, the core is
-  0.51 mV from its DC value at the window start (0.89 mV with a 3-sigma error amplifier offset),
-  against 0.5 mV.
+  0.57 mV from its DC value at the window start (0.97 mV with a 3-sigma error amplifier offset),
+  against 0.5 mV. Over 30 mismatch samples at that crossing 14 cores are more than 0.5 mV off and
+  3 are 0.2 to 1.0 V off (settle bench, run of 2026-12-24).
 - Noise. The flicker noise of the PNPs passes the filter below its corner of about 0.4 Hz, so
   vref's noise from 0.1 to 10 Hz is estimated at 88 to 96 uV rms (model, CI), far above the
   stretch target of 10 uV rms. kT/C of vref alone gives 16 to 19 uV.
-- Model yield. The model's 200 draws give a trim yield of 98 %, against the stretch target of
-  99 %, because four draws lie beyond the trim's reach.
 - Layout. Only skaref_sh is drawn. Antenna and density rules were not run on it.

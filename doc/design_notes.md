@@ -392,6 +392,10 @@ Each entry is a design failure that we met on the way, with its cause and the fi
 - Cause: not found. The two solvers part 10 to 20 us after vdd18 starts to fall, as the window
   closes with the sequencer's gates losing their rail and many nodes held by gmin alone.
 - Fix: the modes bench keeps the default solver. Both figures are under the 1 mV of its row.
+- Since the output string took the 0.4 % trim step, the default solver reads 0.74 mV at tt as
+  well (0.015 mV at slow, 0.43 mV at fast; CI run of commit e39fb5c), where the string's change
+  moves vref's other figures by well under 0.1 mV. The figure thus moves with more than the
+  solver, and its cause is still not found.
 
 ## Routed netlist without the cycle parameter
 
@@ -401,3 +405,19 @@ Each entry is a design failure that we met on the way, with its cause and the fi
   parameters.
 - Fix: at the product's cycle the testbench instantiates the module without a parameter.
 
+
+## Trim reach narrower than the untrimmed spread
+
+- Seen: over 30 mismatch samples that are not the trim bench's, two parts read 1.1215 V and
+  1.1147 V at code 16 (-4.1 % and -4.7 %). The trim routine asked for codes 33 and 36 and rejected
+  both, and at code 31 they stayed 2.4 and 9.4 mV under 1.166 V. The trim bench's own 30 samples
+  read from 1.1303 to 1.2062 V, all inside the reach, so vref_trimmed passed only by the draw.
+- Cause: 32 codes of 0.25 % reach -4.0 % to +3.75 %, about 2.1 sigma of an untrimmed spread of
+  1.70 to 1.87 %. Three to four parts in a hundred cannot be trimmed, and the specification's
+  trimmed row has no exception for rejected parts.
+- Fix: the step is 0.4 %, so the codes accept readings from -5.8 % to +7.1 % of 1.170 V. The
+  trim reach bench keeps two parts read 4.7 % low and high (an EA offset source) as rows. The
+  quantisation grows to 2.34 mV, and the other terms of the trimmed error over the 30 samples
+  (the first-cycle offset and the fixed point of each sample) span -1.0 to +1.1 mV, so the
+  trimmed parts still land inside 1.170 V +- 4 mV. The two-run method steps one code each way,
+  because two codes of 0.4 % would read PR's k d^2 into the fixed point at about 0.6 mV.

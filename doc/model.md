@@ -12,7 +12,7 @@ of X, s the share of the distance that one window tracks and c the charge step o
 comes to rest at the fixed point
 
     vref = X_w(T, vbat, k) + c / s
-    X_w(T, vbat, k) = X16(T, vbat) (1 + 0.0025 (k - 16)) (1 + e_k)
+    X_w(T, vbat, k) = X16(T, vbat) (1 + 0.004 (k - 16)) (1 + e_k)
 
 with e_k the measured departure of tap k from the trim law. X16(T, vbat) is the core's DC output at
 code 16 over 0 to 70 C at the corner's supply, plus its move over vbat at the corner's temperature.

@@ -1,9 +1,10 @@
 # Untrimmed spread and start-up of the core
 
-The core's output at code 16 is trimmed once at 27 C and 2.8 V with code = round(16 + (1.170/v - 1)/0.0025).
-Code 31 corrects only down to -3.6 %, so the untrimmed sigma must stay at or below 0.9 % for that
-side to cover 4 sigma, and we want every sample between codes 1 and 30 so that one code is left at
-each end. The first landing spread with 2.0 % sigma over 30 fixed mismatch samples at tt, and one
+The core's output at code 16 is trimmed once at 27 C and 2.8 V. This work was done with a trim
+step of 0.25 %, code = round(16 + (1.170/v - 1)/0.0025), whose code 31 corrected only down to
+-3.6 %, so the untrimmed sigma had to stay at or below 0.9 % for that side to cover 4 sigma, and we
+wanted every sample between codes 1 and 30 so that one code is left at each end. The step is now
+0.4 % (doc/datasheet.md, Trim), which reaches -5.8 % to +7.1 %. The first landing spread with 2.0 % sigma over 30 fixed mismatch samples at tt, and one
 sample's core never settled. This note gives the contributors to the spread, the changes that
 brought it to 0.64 %, and the start-up failure and its fix.
 
