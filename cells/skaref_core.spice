@@ -36,7 +36,7 @@ XR1B vb vss vss sky130_fd_pr__res_high_po w=1 l=3570
 * OUTPUT STRING
 * base up to tap 0 is 93.6 % of the mid-code resistance (1.104 MOhm puts tap 16 at 1.170 V at tt)
 XRB tp0 vss vss sky130_fd_pr__res_high_po w=1 l=3179.4
-* 31 equal steps of 0.4 % of the mid-code resistance, so that 32 codes reach -6.4 % to +6.0 %;
+* 31 equal steps of 0.4 % of the mid-code resistance, so the taps run from -6.4 % to +6.0 % of tap 16;
 * each length carries the 1.17 um that the contact heads add
 XRS1 tp1 tp0 vss sky130_fd_pr__res_high_po w=1 l=12.42
 XRS2 tp2 tp1 vss sky130_fd_pr__res_high_po w=1 l=12.42

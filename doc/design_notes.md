@@ -383,6 +383,9 @@ Each entry is a design failure that we met on the way, with its cause and the fi
   deck's samples stop after their first transient, and every run waits for a free core instead of
   each bench running one at a time (doc/bench_times.md, with the comparisons that allowed each).
   The clean-clone CI run of commit 459394b then took 25.7 minutes and 161.9 CPU minutes.
+- Still open: 161.9 CPU minutes is above the 150 that CI is held to, and the clean-clone run of
+  commit e39fb5c took 83.8 minutes and 525 CPU minutes on a machine about three times slower
+  (doc/bench_times.md). No saving has been made since; the item is in signoff/pending.
 
 ## KLU across a vdd18 loss
 
